@@ -1,0 +1,53 @@
+# ----------------------------------------------------------------------------
+# Makefile  build, simulate and sign off the comwilk channel
+# ----------------------------------------------------------------------------
+
+PYTHON  ?= python3
+CONFIG  := signoff/comwilk.toml
+COSIM   := build/cosim
+CORNER  ?= typical
+
+RTL := rtl/wilkinson_ctrl.sv rtl/wilkinson_cosim.sv
+
+.PHONY: all cosim pytest test signoff channel bench clean
+
+all: cosim
+
+# ----------------------------------------------------------------------------
+# Logic for d_cosim
+# ----------------------------------------------------------------------------
+# vlnggen names the library after the first .v file it is given, so the
+# sources are copied under that extension and compiled as SystemVerilog.
+cosim: $(COSIM)/wilkinson_cosim.so
+
+$(COSIM)/wilkinson_cosim.so: $(RTL)
+	rm -rf $(COSIM) && mkdir -p $(COSIM)
+	cp rtl/wilkinson_cosim.sv $(COSIM)/wilkinson_cosim.v
+	cp rtl/wilkinson_ctrl.sv $(COSIM)/wilkinson_ctrl.v
+	cd $(COSIM) && ngspice vlnggen -- -sv --top-module wilkinson_cosim \
+	    wilkinson_cosim.v wilkinson_ctrl.v > vlnggen.log 2>&1 \
+	    || { tail -40 vlnggen.log; exit 1; }
+	test -s $@ || { tail -40 $(COSIM)/vlnggen.log; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Tests and sign-off
+# ----------------------------------------------------------------------------
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff: cosim
+	signoff run $(CONFIG)
+
+test: pytest signoff
+
+# ----------------------------------------------------------------------------
+# Single benches
+# ----------------------------------------------------------------------------
+channel: cosim
+	signoff sim $(CONFIG) channel --corner $(CORNER)
+
+bench: cosim
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

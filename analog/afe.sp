@@ -1,0 +1,41 @@
+* ----------------------------------------------------------------------------
+* afe.sp  analog front end with its switch drivers
+* ----------------------------------------------------------------------------
+
+.subckt afe IN IBIAS CLK_BUF RANGE_L HOLD_RST_L HOLD_OFF_B_L RAMP_RST_L RAMP_EN_L
++ COMP_OUT CSP_OUT HOLD RAMP VDDA VDDD VSS
+
+* ----------------------------------------------------------------------------
+* Analog blocks
+* ----------------------------------------------------------------------------
+Xbias IBIAS VREF_IN VREF_PARK VREF_K VRST IB_CSP IB_KRUM IB_PDH IB_RAMP IB_COMP
++     VDDA VSS bias
+Xcsp  IN CSP_OUT RANGE_A RANGE_B VREF_IN VREF_PARK VREF_K IB_CSP IB_KRUM
++     VDDA VSS csp
+Xpdh  CSP_OUT HOLD HOLD_RST_A HOLD_OFF_B_A VRST IB_PDH VDDA VSS pdh
+Xramp RAMP HOLD RAMP_RST_A RAMP_EN_A RAMP_EN_B IB_RAMP VDDA VSS ramp
+Xcomp HOLD RAMP CLK_COMP COMP_OUT IB_COMP VDDA VSS comparator
+
+* wire load estimates
+Cw_csp_out CSP_OUT  VSS 4f
+Cw_hold    HOLD     VSS 6f
+Cw_ramp    RAMP     VSS 6f
+Cw_vrst    VRST     VSS 5f
+Cw_vref_in VREF_IN  VSS 5f
+Cw_park    VREF_PARK VSS 5f
+Cw_vref_k  VREF_K   VSS 5f
+Cw_comp    COMP_OUT VSS 3f
+
+* ----------------------------------------------------------------------------
+* Switch drivers
+* ----------------------------------------------------------------------------
+Xclk_comp      CLK_COMP     CLK_BUF      VDDD VSS sg13g2_inv_2
+Xdrv_range     RANGE_A      RANGE_L      VDDD VSS sg13g2_buf_1
+Xdrv_range_b   RANGE_B      RANGE_A      VDDD VSS sg13g2_inv_1
+Xdrv_hold_rst  HOLD_RST_A   HOLD_RST_L   VDDD VSS sg13g2_buf_1
+Xdrv_hold_off  HOLD_OFF_B_A HOLD_OFF_B_L VDDD VSS sg13g2_buf_1
+Xdrv_ramp_rst  RAMP_RST_A   RAMP_RST_L   VDDD VSS sg13g2_buf_1
+Xdrv_ramp_en   RAMP_EN_A    RAMP_EN_L    VDDD VSS sg13g2_buf_1
+Xdrv_ramp_en_b RAMP_EN_B    RAMP_EN_A    VDDD VSS sg13g2_inv_1
+
+.ends afe

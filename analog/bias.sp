@@ -1,0 +1,71 @@
+* ----------------------------------------------------------------------------
+* bias.sp  bias current mirrors and reference voltages
+* ----------------------------------------------------------------------------
+
+.subckt bias IBIAS VREF_IN VREF_PARK VREF_K VRST IB_CSP IB_KRUM IB_PDH IB_RAMP IB_COMP VDDA VSS
+
+* ----------------------------------------------------------------------------
+* Master and cascode bias
+* ----------------------------------------------------------------------------
+XMN0   IBIAS   vcn     m0     VSS  sg13_lv_nmos w=10u   l=1u  ng=20      $ master cascode, same fingers as the outputs
+XMM0   m0      IBIAS   VSS    VSS  sg13_lv_nmos w=10u   l=4u  ng=20      $ master, 1 uA in 50 nA fingers
+XMCB   vcb     IBIAS   VSS    VSS  sg13_lv_nmos w=2.5u  l=4u  ng=5       $ 0.25 uA into the PMOS diode
+XMCC   pg      vcn     vcb    VSS  sg13_lv_nmos w=2.5u  l=1u  ng=5
+XMPG   pg      pg      VDDA   VDDA sg13_lv_pmos w=1u    l=4u             $ PMOS reference, 0.25 uA
+XMPC   vcn     pg      VDDA   VDDA sg13_lv_pmos w=1u    l=4u             $ 0.25 uA into the cascode bias diode
+XMNC   vcn     vcn     VSS    VSS  sg13_lv_nmos w=0.15u l=4u             $ narrow diode sets about 0.15 V across the mirrors
+
+* ----------------------------------------------------------------------------
+* Branch current sinks
+* ----------------------------------------------------------------------------
+XMM1   m1      IBIAS   VSS    VSS  sg13_lv_nmos w=10u   l=4u  ng=20      $ IB_CSP 1 uA
+XMC1   IB_CSP  vcn     m1     VSS  sg13_lv_nmos w=10u   l=1u  ng=20
+XMM2   m2      IBIAS   VSS    VSS  sg13_lv_nmos w=1u    l=4u  ng=2       $ IB_KRUM 100 nA
+XMC2   IB_KRUM vcn     m2     VSS  sg13_lv_nmos w=1u    l=1u  ng=2
+XMM3   m3      IBIAS   VSS    VSS  sg13_lv_nmos w=10u   l=4u  ng=20      $ IB_PDH 1 uA
+XMC3   IB_PDH  vcn     m3     VSS  sg13_lv_nmos w=10u   l=1u  ng=20
+XMM4   m4      IBIAS   VSS    VSS  sg13_lv_nmos w=2.5u  l=4u  ng=5       $ IB_RAMP 250 nA
+XMC4   IB_RAMP vcn     m4     VSS  sg13_lv_nmos w=2.5u  l=1u  ng=5
+XMM5   m5      IBIAS   VSS    VSS  sg13_lv_nmos w=10u   l=4u  ng=20      $ IB_COMP 1 uA
+XMC5   IB_COMP vcn     m5     VSS  sg13_lv_nmos w=10u   l=1u  ng=20
+
+* ----------------------------------------------------------------------------
+* Reference voltages
+* ----------------------------------------------------------------------------
+XMPK   VREF_K  pg      VDDA   VDDA sg13_lv_pmos w=1u    l=4u             $ 0.25 uA
+XMDK   VREF_K  VREF_K  VSS    VSS  sg13_lv_nmos w=0.15u l=7u             $ 0.44 V
+XMPI   VREF_IN pg      VDDA   VDDA sg13_lv_pmos w=2u    l=4u             $ 0.5 uA
+XMDI   VREF_IN VREF_IN VSS    VSS  sg13_lv_nmos w=0.15u l=9u             $ 0.60 V
+XMPP   VREF_PARK pg    VDDA   VDDA sg13_lv_pmos w=2u    l=4u             $ 0.5 uA
+XMDP   VREF_PARK VREF_PARK VSS VSS sg13_lv_nmos w=0.15u l=9u             $ copy of VREF_IN
+XCK    VREF_K  VSS cap_cmim w=10u l=10u                                  $ 0.15 pF against gate coupling
+XCI    VREF_IN VSS cap_cmim w=10u l=10u
+XCP    VREF_PARK VSS cap_cmim w=36u l=36u                                $ 2 pF, parked plates see the CSP output edges
+
+* ----------------------------------------------------------------------------
+* Reset level
+* ----------------------------------------------------------------------------
+* A flipped voltage follower holds VRST. XMF2 sinks the reset charge with its
+* gate free to rise to VDDA, and the replica stack sets VRST at the level of
+* the XMR0 diode. A plain diode would not return within three cycles after
+* 1 pF is dumped from 0.86 V, and it would drift up by tens of mV under the
+* average current of the idle resets.
+XMPR   vb      pg      VDDA   VDDA sg13_lv_pmos w=1u    l=4u             $ replica 0.25 uA
+XMR1   vb      vb      vr0    VSS  sg13_lv_nmos w=4u    l=1u             $ replica of XMF1 at half its current
+XMR0   vr0     vr0     VSS    VSS  sg13_lv_nmos w=0.25u l=1u             $ sets 0.30 V
+XMPF   fa      pg      VDDA   VDDA sg13_lv_pmos w=2u    l=4u             $ follower current 0.5 uA
+XMF1   fa      vb      VRST   VSS  sg13_lv_nmos w=8u    l=1u             $ wide for a low gate-source voltage
+XMF2   VRST    fa      VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u          $ short shunt, high threshold keeps fa above VRST yet sinks tens of uA
+XCR1   VRST    VSS cap_cmim w=50u l=50u                                  $ 3.8 pF, with XCR2 holds a 1 pF reset step below 80 mV
+XCR2   VRST    VSS cap_cmim w=50u l=50u
+
+* ----------------------------------------------------------------------------
+* Wire load estimates
+* ----------------------------------------------------------------------------
+Cw_vcn   vcn   VSS 2f
+Cw_pg    pg    VSS 2f
+Cw_ibias IBIAS VSS 5f
+Cw_fa    fa    VSS 2f
+Cw_vb    vb    VSS 2f
+
+.ends bias

@@ -1,0 +1,139 @@
+* ----------------------------------------------------------------------------
+* csp.sp  charge-sensitive preamplifier with Krummenacher feedback
+* ----------------------------------------------------------------------------
+
+.subckt csp IN OUT RANGE RANGE_B VREF_IN VREF_PARK VREF_K IB_CSP IB_KRUM VDDA VSS
+
+* ----------------------------------------------------------------------------
+* Amplifier bias
+* ----------------------------------------------------------------------------
+
+* reference diode
+XMB0  IB_CSP IB_CSP VDDA VDDA sg13_lv_pmos w=2u   l=4u  ng=1  ; 1 uA diode
+XMB1  vbn    IB_CSP VDDA VDDA sg13_lv_pmos w=0.5u l=4u  ng=1  ; 0.25 uA copy for the tail reference
+XMB2  vbn    vbn    VSS  VSS  sg13_lv_nmos w=1u   l=1u  ng=1  ; tail reference diode, one finger of the tail
+
+* cascode gates
+XMB6  vcp    vcp    VDDA VDDA sg13_lv_pmos w=0.3u l=10u ng=1  ; low W/L, puts the load mirror 0.2 V below VDDA
+XMB7  vcp    vbn    VSS  VSS  sg13_lv_nmos w=1u   l=1u  ng=1  ; 0.25 uA
+XMB3  vcn    IB_CSP VDDA VDDA sg13_lv_pmos w=0.5u l=4u  ng=1  ; 0.25 uA into the cascode stack
+XMB4  vcn    vcn    vcb  VSS  sg13_lv_nmos w=0.5u l=0.3u ng=1 ; cascode replica at the same current density
+XMB5  vcb    vcb    vfol VSS  sg13_lv_nmos w=20u  l=1u  ng=2  ; deep weak inversion, sets the input drains about 0.13 V above the tail
+XMB8  VDDA   VREF_IN vfol VSS sg13_lv_nmos w=0.2u l=0.13u ng=1 ; input replica follower, copies the tail voltage
+XMB9  vfol   vbn    VSS  VSS  sg13_lv_nmos w=2u   l=1u  ng=2  ; 0.5 uA shared by the follower and the stack
+
+* ----------------------------------------------------------------------------
+* Amplifier core
+* ----------------------------------------------------------------------------
+
+XMT   tail   vbn    VSS  VSS  sg13_lv_nmos w=64u  l=1u  ng=64 ; 16 uA tail, wide for a low Vdsat
+XM1   d1     IN     tail VSS  sg13_lv_nmos w=5u   l=0.13u ng=2 ; input, short L for a high Vgs at 0.6 V common mode
+XM2   d2     VREF_IN tail VSS sg13_lv_nmos w=5u   l=0.13u ng=2 ; input, matched to XM1
+XMC1  OUT    vcn1   d1   VSS  sg13_lv_nmos w=4u   l=0.3u ng=1  ; regulated cascode, small gate for a fast booster
+XMC2  dref   vcn    d2   VSS  sg13_lv_nmos w=8u   l=0.3u ng=2  ; cascode, matched to XMC1
+XMPC1 dref   vcp    p1   VDDA sg13_lv_pmos w=8u   l=1u  ng=2  ; load cascode, long for output resistance
+XMPC2 OUT    vcp    p2   VDDA sg13_lv_pmos w=8u   l=1u  ng=2  ; load cascode, matched to XMPC1
+XMP1  p1     dref   VDDA VDDA sg13_lv_pmos w=4u   l=2u  ng=1  ; mirror, gm below half the input gm
+XMP2  p2     dref   VDDA VDDA sg13_lv_pmos w=4u   l=2u  ng=1  ; mirror, matched to XMP1
+
+* cascode booster
+XMRB  vcn1   d1     tail VSS  sg13_lv_nmos w=20u  l=1u  ng=2  ; holds d1 about 0.13 V above the tail
+XMRL  vcn1   IB_CSP VDDA VDDA sg13_lv_pmos w=1u   l=4u  ng=1  ; 0.5 uA booster load
+
+* ----------------------------------------------------------------------------
+* Feedback capacitors
+* ----------------------------------------------------------------------------
+
+XCF1  IN     OUT  cap_cmim w=1.44u l=1.44u
+XCF2  IN     OUT  cap_cmim w=1.44u l=1.44u
+XCF3  IN     OUT  cap_cmim w=1.44u l=1.44u
+XCF4  IN     OUT  cap_cmim w=1.44u l=1.44u
+
+* low-gain units, switched at the input plate
+XCF5  plate  OUT  cap_cmim w=1.44u l=1.44u
+XCF6  plate  OUT  cap_cmim w=1.44u l=1.44u
+XCF7  plate  OUT  cap_cmim w=1.44u l=1.44u
+XCF8  plate  OUT  cap_cmim w=1.44u l=1.44u
+XCF9  plate  OUT  cap_cmim w=1.44u l=1.44u
+XCF10 plate  OUT  cap_cmim w=1.44u l=1.44u
+XCF11 plate  OUT  cap_cmim w=1.44u l=1.44u
+XCF12 plate  OUT  cap_cmim w=1.44u l=1.44u
+XCF13 plate  OUT  cap_cmim w=1.44u l=1.44u
+XCF14 plate  OUT  cap_cmim w=1.44u l=1.44u
+XCF15 plate  OUT  cap_cmim w=1.44u l=1.44u
+XCF16 plate  OUT  cap_cmim w=1.44u l=1.44u
+
+* T-switch
+XS1   IN     RANGE   tee   VSS sg13_lv_nmos w=1u l=0.5u ng=1  ; series, small to keep IN light in high gain
+XS2   tee    RANGE   plate VSS sg13_lv_nmos w=1u l=0.5u ng=1  ; series
+XS3   tee    RANGE_B VREF_PARK VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ; parks the middle node
+XS4   plate  RANGE_B VREF_PARK VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ; parks the floating plate
+
+* range load, keeps the closed-loop time constant in low gain
+XCL1  OUT    load cap_cmim w=9u l=9u
+XSL   load   RANGE   VSS   VSS sg13_lv_nmos w=4u l=0.13u ng=2  ; ground-side switch, full gate drive
+
+* ----------------------------------------------------------------------------
+* Krummenacher bias
+* ----------------------------------------------------------------------------
+
+XMK0  IB_KRUM IB_KRUM VDDA VDDA sg13_lv_pmos w=8u l=5u ng=8  ; 100 nA diode, 12.5 nA per 1 um finger
+XMK1  ktail  IB_KRUM VDDA VDDA sg13_lv_pmos w=1u l=5u ng=1   ; 2Ip = 12.5 nA, one finger
+XMK2  kt2    IB_KRUM VDDA VDDA sg13_lv_pmos w=3u l=5u ng=3   ; low-gain pair tail, three fingers
+XSK2  kt2    RANGE_B ktail2 VDDA sg13_lv_pmos w=0.15u l=5u ng=1 ; low-gain enable, long for a low off current when hot
+XMK3  kref   IB_KRUM VDDA VDDA sg13_lv_pmos w=2u l=5u ng=2   ; 25 nA into the sink reference
+XMK5  kbn    VREF_K kref VDDA  sg13_lv_pmos w=4u l=1u ng=4   ; XT4A density, holds kref at the ktail voltage
+XMK4  kbn    kbn   VSS  VSS   sg13_lv_nmos w=0.6u l=10u ng=4 ; sink reference diode, narrow so its Vds stays above 4 kT/q when hot
+XT6B  X      kbn   VSS  VSS   sg13_lv_nmos w=0.15u l=10u ng=1 ; Ip, one finger
+XT6C  kt6    kbn6  VSS  VSS   sg13_lv_nmos w=0.45u l=10u ng=3 ; 3Ip more in low gain
+XSG1  kbn6   RANGE   kbn VSS  sg13_lv_nmos w=0.3u l=0.5u ng=1 ; gate pass in low gain
+XSG2  kbn6   RANGE_B VSS VSS  sg13_lv_nmos w=0.3u l=0.5u ng=1 ; gate off in high gain
+XSK6  X      RANGE kt6  VSS   sg13_lv_nmos w=0.15u l=5u ng=1 ; low-gain enable, long for a low off current when hot
+
+* ----------------------------------------------------------------------------
+* Krummenacher feedback
+* ----------------------------------------------------------------------------
+
+XT4A  IN     VREF_K ktail  VDDA sg13_lv_pmos w=1u l=1u ng=1  ; weak inversion, small gate on OUT and IN
+XT4B  X      OUT    ktail  VDDA sg13_lv_pmos w=1u l=1u ng=1  ; matched to XT4A
+
+* The low-gain pair repeats XT4A/XT4B three times at the same current
+* density, so the pair transconductance scales exactly with Ip.
+XT4C  IN     VREF_K ktail2 VDDA sg13_lv_pmos w=3u l=1u ng=3
+XT4D  X      OUT    ktail2 VDDA sg13_lv_pmos w=3u l=1u ng=3
+
+* leakage sink, stacked to keep X above 0.15 V and XT6B saturated when hot
+XT6A1 IN     X s6a1   VSS sg13_lv_nmos w=0.15u l=10u ng=1
+XT6A2 s6a1   X s6a2   VSS sg13_lv_nmos w=0.15u l=10u ng=1
+XT6A3 s6a2   X s6a3   VSS sg13_lv_nmos w=0.15u l=10u ng=1
+XT6A4 s6a3   X s6a4   VSS sg13_lv_nmos w=0.15u l=10u ng=1
+XT6A5 s6a4   X s6a5   VSS sg13_lv_nmos w=0.15u l=10u ng=1
+XT6A6 s6a5   X s6a6   VSS sg13_lv_nmos w=0.15u l=10u ng=1
+XT6A7 s6a6   X s6a7   VSS sg13_lv_nmos w=0.15u l=10u ng=1
+XT6A8 s6a7   X VSS    VSS sg13_lv_nmos w=0.15u l=10u ng=1
+
+* Cint units, 0.15 pF in high gain and 0.6 pF in low gain
+XCI0  X      VSS   cap_cmim w=10u l=10u
+XCI1  X      cint  cap_cmim w=10u l=10u
+XCI2  X      cint  cap_cmim w=10u l=10u
+XCI3  X      cint  cap_cmim w=10u l=10u
+XSI   cint   RANGE VSS   VSS  sg13_lv_nmos w=1u l=0.5u ng=1
+
+* ----------------------------------------------------------------------------
+* Parasitic estimates
+* ----------------------------------------------------------------------------
+
+Cw_inout IN    OUT  0.05f
+Cw_in    IN    VSS  2f
+Cw_out   OUT   VSS  3f
+Cw_x     X     VSS  1f
+Cw_tail  tail  VSS  2f
+Cw_d1    d1    VSS  1f
+Cw_d2    d2    VSS  1f
+Cw_vcn1  vcn1  VSS  1f
+Cw_dref  dref  VSS  2f
+Cw_plate plate VSS  2f
+Cw_kt    ktail VSS  1f
+Cw_kt2   ktail2 VSS 1f
+
+.ends csp

@@ -1,0 +1,44 @@
+* ramp
+* ----------------------------------------------------------------------------
+* ramp.sp  cascoded PMOS ramp current source and sample switch
+* ----------------------------------------------------------------------------
+
+.subckt ramp RAMP HOLD RAMP_RST RAMP_EN RAMP_EN_B IB_RAMP VDDA VSS
+
+* ----------------------------------------------------------------------------
+* Reference stack
+* ----------------------------------------------------------------------------
+* Both gates of each stack sit on IB_RAMP. The wide cascode device leaves the
+* narrow top device about 3 Vt of Vds, enough for saturation in weak inversion,
+* and the output stack copies the same Vds.
+XMR1  NTOP   IB_RAMP VDDA VDDA sg13_lv_pmos w=7u  l=4u ng=7   $ 7 units, 250 nA reference
+XMR2  IB_RAMP IB_RAMP NTOP VDDA sg13_lv_pmos w=14u l=1u ng=7  $ cascode of the reference, wide for low Vsg
+
+* ----------------------------------------------------------------------------
+* Output source, 2 of 7 units
+* ----------------------------------------------------------------------------
+XMO1  OTOP   IB_RAMP VDDA VDDA sg13_lv_pmos w=2u  l=4u ng=2   $ 2 units, about 71 nA
+XMO2  OCAS   IB_RAMP OTOP VDDA sg13_lv_pmos w=4u  l=1u ng=2   $ cascode, 2 units
+
+* ----------------------------------------------------------------------------
+* Steering
+* ----------------------------------------------------------------------------
+XMSR  RAMP   RAMP_EN_B OCAS VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1  $ onto Cramp while RAMP_EN is high
+XMSD  DUMMY  RAMP_EN   OCAS VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1  $ into the dummy node otherwise
+XMD1  DUMMY  DUMMY     DMID VSS  sg13_lv_nmos w=0.3u l=4u  ng=1    $ two diodes hold DUMMY near the ramp start level
+XMD2  DMID   DMID      VSS  VSS  sg13_lv_nmos w=0.3u l=4u  ng=1    $ second diode of the dummy stack
+
+* ----------------------------------------------------------------------------
+* Ramp capacitor and sample switch
+* ----------------------------------------------------------------------------
+XCR   RAMP   VSS     cap_cmim w=18.4u l=18.4u                        $ Cramp, about 0.49 pF
+XMS   RAMP   RAMP_RST HOLD VSS sg13_lv_nmos w=1u l=0.13u ng=1    $ small for low charge injection onto RAMP
+
+* ----------------------------------------------------------------------------
+* Wire load estimates
+* ----------------------------------------------------------------------------
+Cw_ocas  OCAS  VSS 2f
+Cw_ramp  RAMP  VSS 5f
+Cw_dummy DUMMY VSS 2f
+
+.ends ramp

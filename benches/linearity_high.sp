@@ -1,0 +1,23 @@
+comwilk held-voltage linearity, high gain
+* ----------------------------------------------------------------------------
+* linearity_high.sp  held voltage against charge, high gain
+* ----------------------------------------------------------------------------
+
+.include $ROOT/analog/afe.sp
+.include $ROOT/benches/held_front.sp
+.param range_level = 0
+.param charge      = 500
+.param clock_on    = 1
+
+.control
+set num_threads=1
+echo "charge_e held_v" > held.txt
+foreach q 500 1000 2000 4000 8000 12000 18000 24000 30000
+  alterparam charge = $q
+  reset
+  tran 0.1n 220n
+  let held = v(hold)[length(v(hold)) - 1]
+  echo "$q $&held" >> held.txt
+end
+.endc
+.end

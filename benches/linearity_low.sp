@@ -1,0 +1,23 @@
+comwilk held-voltage linearity, low gain
+* ----------------------------------------------------------------------------
+* linearity_low.sp  held voltage against charge, low gain
+* ----------------------------------------------------------------------------
+
+.include $ROOT/analog/afe.sp
+.include $ROOT/benches/held_front.sp
+.param range_level = 1
+.param charge      = 2000
+.param clock_on    = 1
+
+.control
+set num_threads=1
+echo "charge_e held_v" > held.txt
+foreach q 2000 4000 8000 16000 32000 48000 72000 96000 120000
+  alterparam charge = $q
+  reset
+  tran 0.1n 220n
+  let held = v(hold)[length(v(hold)) - 1]
+  echo "$q $&held" >> held.txt
+end
+.endc
+.end

@@ -1,0 +1,82 @@
+CSP peaking time with the 100 fF sensor
+* ----------------------------------------------------------------------------
+* peaking.sp  CSP peaking time at full-scale charge, both ranges
+* ----------------------------------------------------------------------------
+
+.param range = 0
+.param ke    = 30
+.param ileak = 0
+.param tq    = 20n
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+
+Vdda  vdda 0 {vdd}
+Vddd  vddd 0 {vddd}
+
+* ----------------------------------------------------------------------------
+* Bias stand-in
+* ----------------------------------------------------------------------------
+
+Ibcsp   ib_csp    0 1u
+Rbcsp   ib_csp    0 100meg
+Ibkrum  ib_krum   0 100n
+Rbkrum  ib_krum   0 100meg
+Vrefin  vref_in   0 0.60
+Vpark   vref_park 0 0.60
+Vrefk   vref_k    0 0.44
+
+* ----------------------------------------------------------------------------
+* Range drivers
+* ----------------------------------------------------------------------------
+
+Vrange  range_in 0 {range*vddd}
+Xbuf    range   range_in vddd 0 sg13g2_buf_1
+Xinv    range_b range_in vddd 0 sg13g2_inv_1
+
+* ----------------------------------------------------------------------------
+* Sensor and load
+* ----------------------------------------------------------------------------
+
+* electrons leave IN, so the charge pulse sinks current from it
+Cdet    in 0 100f
+Ileak   0  in {ileak}
+Iq      in 0 pulse(0 {ke*1e3*1.602e-19/1n} {tq} 0.1n 0.1n 0.9n)
+Cpdh    out 0 20f    ; PDH input gate stand-in
+
+Xcsp in out range range_b vref_in vref_park vref_k ib_csp ib_krum vdda 0 csp
+
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+save v(out)
+foreach r 0 1
+  alterparam range=$r
+  if $r = 0
+    alterparam ke=30
+  else
+    alterparam ke=120
+  end
+  reset
+  tran 0.02n 160n
+  meas tran vbase find v(out) at=19n
+  meas tran vpeak max v(out) from=20n to=160n
+  meas tran tpeak max_at v(out) from=20n to=160n
+  let v10 = vbase + 0.1*(vpeak - vbase)
+  let v90 = vbase + 0.9*(vpeak - vbase)
+  meas tran t10 when v(out)=v10 rise=1
+  meas tran t90 when v(out)=v90 rise=1
+  if (tpeak > 20n) & (vpeak > vbase)
+    let peaking = (tpeak - 20n)*1e9
+    let rise = (t90 - t10)*1e9
+    let amp = (vpeak - vbase)*1e3
+    echo "peaking_ns = $&peaking"
+    echo "rise_ns = $&rise"
+    echo "amplitude_mv = $&amp"
+  else
+    echo "peaking measurement failed in range $r"
+  end
+end
+.endc
+.end

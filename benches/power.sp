@@ -1,0 +1,44 @@
+comwilk analog power at a 100 kHz hit rate
+* ----------------------------------------------------------------------------
+* power.sp  analog supply power over one 10 us hit period
+* ----------------------------------------------------------------------------
+* The bias input current is counted with VDDA, since on the chip it comes
+* from a reference on the same supply.  The logic supply is left out.
+
+.include $ROOT/analog/afe.sp
+.include $ROOT/analog/channel.sp
+.model wilkinson_logic d_cosim simulation="$ROOT/build/cosim/wilkinson_cosim.so"
+
+.param qe     = 1.602176634e-19
+.param width  = 4n
+.param ibias  = 1u
+.param charge = 15000
+
+Vdda  VDDA 0 {vdd}
+Vddd  VDDD 0 {vddd}
+Ibias 0 IBIAS {ibias}
+Rbias IBIAS 0 100meg
+
+Vclk   CLK_SRC 0 pulse(0 {vddd} 5n 200p 200p 4.8n 10n)
+Rclk   CLK_SRC CLK 1k
+Vrst   RST_SRC 0 pwl(0 0 200n 0 200.2n {vddd})
+Rrst   RST_SRC RST_N 1k
+Rrange RANGE 0 1k
+
+Csensor IN 0 100f
+Isensor IN 0 pulse(0 {charge*qe/width} 1u 0.2n 0.2n {width-0.2n} 10u)
+
+Xchannel IN RANGE IBIAS CLK RST_N
++ CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 VALID BUSY
++ VDDA VDDD 0 channel
+
+.save i(vdda)
+
+.control
+set num_threads=1
+tran 1n 10.5u
+meas tran idda avg i(vdda) from=0.5u to=10.5u
+let analog = (-idda + ibias) * vdd * 1e6
+echo "analog_uw = $&analog"
+.endc
+.end

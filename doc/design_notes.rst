@@ -1,0 +1,78 @@
+==========================
+comwilk Design Notes
+==========================
+
+Each note records one design failure met while building the channel, with
+its cause and its fix. Figures are from schematic simulations in ngspice
+through ``signoff sim`` unless a note says otherwise.
+
+1. CSP
+======
+
+1.1 Range switches wired with gate and source swapped
+-----------------------------------------------------
+
+The first netlist of the range switches listed the gate and the source in
+the wrong order. At the fast corner the input node sat at 0.22 V and the
+output at the rail. The switches are now written in drain, gate, source,
+bulk order, like every other device.
+
+1.2 Load mirror collapsed into triode
+-------------------------------------
+
+The cascode gates of the PMOS load were first taken from the IB_CSP
+diode. That voltage was too high, the load mirror fell into triode, the
+tail node dropped to 0.02 V and the amplifier found a dead operating
+point. The cascode bias now comes from its own PMOS diode of low W/L.
+
+1.3 Cascode bias with a second stable state
+-------------------------------------------
+
+A PMOS follower on the tail node, used to make the NMOS cascode bias, had
+a second stable state with the tail collapsed. A plain diode stack moved
+the wrong way over the corners and pushed the input pair into triode at
+the fast corner. The NMOS cascode bias is now a replica follower of the
+input on VREF_IN plus a wide diode, so the input drains track the input
+level.
+
+1.4 Open-loop gain too low for the gain ratio
+---------------------------------------------
+
+With a minimum-length input pair the open-loop gain was about 40 dB. The
+ballistic and finite-gain deficit reached 12 % in high gain and the gain
+ratio came to 3.60. A regulated cascode on the output side and 1 um PMOS
+cascodes raised the gain and brought the high-gain deficit to 3.9 %. The
+ratio was still 3.68 after this step and is treated in a later note.
+
+1.5 Krummenacher node pulled into the rail at the fast corner
+-------------------------------------------------------------
+
+At the fast corner and 70 C the first T6A (1 um by 5 um) pulled node X
+down to 0.04 V, T6B left saturation and the baseline shift reached
+15.6 mV. T6A was made 0.3 um by 10 um, which gave 11.7 mV.
+
+1.6 Testbench slips
+-------------------
+
+A ``save`` statement placed before ``.noise`` stopped the noise analysis,
+so the noise analysis now runs first. An AC sweep bound written as
+``100M`` meant 100 milli in SPICE and is now written ``100meg``.
+
+2. Conversion control
+=====================
+
+2.1 Shared library named after nothing
+--------------------------------------
+
+The ngspice script that compiles Verilog for d_cosim names its library
+after the first file ending in ``.v``. Given ``.sv`` sources it wrote a
+hidden file named ``.so``. The Makefile now copies the sources under the
+``.v`` ending and passes ``-sv`` to Verilator.
+
+2.2 Vector bit order in d_cosim
+-------------------------------
+
+The first channel netlist listed the d_cosim vector bits least
+significant first, which drove the range input with the clock. The nodes
+of each vector are listed most significant bit first, as a digital-only
+test of the model showed.
