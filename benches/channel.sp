@@ -30,28 +30,32 @@ Rrange RANGE_SRC RANGE 1k
 * ----------------------------------------------------------------------------
 * Sensor
 * ----------------------------------------------------------------------------
-* Each hit is a 4 ns charge pulse.  High gain (RANGE low): 0.5, 8, 30 and
-* 2 ke- (3 us after full scale), 15 ke- and a 25 ke- hit during its
-* conversion; no charge from 10 to 13 us.  Low gain after the change at
-* 13 us: 2, 30, 120 and 8 ke- (3 us after full scale), 60 ke- and a
-* 100 ke- hit during its conversion.
+* Each hit is a 4 ns charge pulse.  High gain (RANGE low): 30 ke-, then
+* 0.5 ke- 3 us later, right after the zeroing that follows the full-scale
+* conversion, then 8, 2 and 15 ke- and a 25 ke- hit during the last
+* conversion.  No charge from 9 to 25.6 us.  Low gain after the change at
+* 13 us: 40 ke- in the comparison steps of the first idle zeroing, which
+* starts 256 cycles after the range settling ends (25.665 us, set by the
+* clock alone), then 2 ke- right after its conversion, 120 ke-, 8 ke- 3 us
+* later, 30 and 60 ke- and a 100 ke- hit during the last conversion.
 Csensor IN 0 100f
 Ileak   0 IN {ileak}
 Vsensor IN SENSOR 0
 Isensor SENSOR 0 pwl(
 + 0 0
-+ 1.0u 0 {1.0u+0.2n}  {500*qe/width}    {1.0u+width}  {500*qe/width}    {1.0u+width+0.2n}  0
-+ 2.0u 0 {2.0u+0.2n}  {8000*qe/width}   {2.0u+width}  {8000*qe/width}   {2.0u+width+0.2n}  0
-+ 3.5u 0 {3.5u+0.2n}  {30000*qe/width}  {3.5u+width}  {30000*qe/width}  {3.5u+width+0.2n}  0
-+ 6.5u 0 {6.5u+0.2n}  {2000*qe/width}   {6.5u+width}  {2000*qe/width}   {6.5u+width+0.2n}  0
-+ 7.5u 0 {7.5u+0.2n}  {15000*qe/width}  {7.5u+width}  {15000*qe/width}  {7.5u+width+0.2n}  0
-+ 8.5u 0 {8.5u+0.2n}  {25000*qe/width}  {8.5u+width}  {25000*qe/width}  {8.5u+width+0.2n}  0
-+ 24u  0 {24u+0.2n}   {2000*qe/width}   {24u+width}   {2000*qe/width}   {24u+width+0.2n}   0
-+ 25u  0 {25u+0.2n}   {30000*qe/width}  {25u+width}   {30000*qe/width}  {25u+width+0.2n}   0
-+ 26u  0 {26u+0.2n}   {120000*qe/width} {26u+width}   {120000*qe/width} {26u+width+0.2n}   0
-+ 29u  0 {29u+0.2n}   {8000*qe/width}   {29u+width}   {8000*qe/width}   {29u+width+0.2n}   0
-+ 30u  0 {30u+0.2n}   {60000*qe/width}  {30u+width}   {60000*qe/width}  {30u+width+0.2n}   0
-+ 31u  0 {31u+0.2n}   {100000*qe/width} {31u+width}   {100000*qe/width} {31u+width+0.2n}   0 )
++ 1.0u    0 {1.0u+0.2n} {30000*qe/width} {1.0u+width} {30000*qe/width} {1.0u+width+0.2n} 0
++ 4.0u    0 {4.0u+0.2n} {500*qe/width} {4.0u+width} {500*qe/width} {4.0u+width+0.2n} 0
++ 5.0u    0 {5.0u+0.2n} {8000*qe/width} {5.0u+width} {8000*qe/width} {5.0u+width+0.2n} 0
++ 6.5u    0 {6.5u+0.2n} {2000*qe/width} {6.5u+width} {2000*qe/width} {6.5u+width+0.2n} 0
++ 7.5u    0 {7.5u+0.2n} {15000*qe/width} {7.5u+width} {15000*qe/width} {7.5u+width+0.2n} 0
++ 8.5u    0 {8.5u+0.2n} {25000*qe/width} {8.5u+width} {25000*qe/width} {8.5u+width+0.2n} 0
++ 25.667u 0 {25.667u+0.2n} {40000*qe/width} {25.667u+width} {40000*qe/width} {25.667u+width+0.2n} 0
++ 27u     0 {27u+0.2n} {2000*qe/width} {27u+width} {2000*qe/width} {27u+width+0.2n} 0
++ 28u     0 {28u+0.2n} {120000*qe/width} {28u+width} {120000*qe/width} {28u+width+0.2n} 0
++ 31u     0 {31u+0.2n} {8000*qe/width} {31u+width} {8000*qe/width} {31u+width+0.2n} 0
++ 32u     0 {32u+0.2n} {30000*qe/width} {32u+width} {30000*qe/width} {32u+width+0.2n} 0
++ 33u     0 {33u+0.2n} {60000*qe/width} {33u+width} {60000*qe/width} {33u+width+0.2n} 0
++ 33.5u   0 {33.5u+0.2n} {100000*qe/width} {33.5u+width} {100000*qe/width} {33.5u+width+0.2n} 0 )
 
 * ----------------------------------------------------------------------------
 * Channel and output loads
@@ -78,8 +82,8 @@ Clb BUSY  0 10f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 32.5u
-linearize i(vsensor) v(RANGE) v(VALID) v(BUSY) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) v(CODE6) v(CODE7)
+tran 0.5n 35u
+linearize i(vsensor) v(RANGE) v(VALID) v(BUSY) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) v(CODE6) v(CODE7) v(xchannel.xafe.csp_out) v(xchannel.xafe.hold) v(xchannel.xafe.ramp)
 let i_sensor = i(vsensor)
 let range = v(RANGE)
 let valid = v(VALID)
@@ -93,5 +97,9 @@ let code5 = v(CODE5)
 let code6 = v(CODE6)
 let code7 = v(CODE7)
 wrdata channel.txt i_sensor range valid busy code0 code1 code2 code3 code4 code5 code6 code7
+let csp_out = v(xchannel.xafe.csp_out)
+let hold = v(xchannel.xafe.hold)
+let ramp = v(xchannel.xafe.ramp)
+wrdata analog.txt csp_out hold ramp busy
 .endc
 .end
