@@ -9,9 +9,12 @@ CORNER  ?= typical
 
 RTL := rtl/wilkinson_ctrl.sv rtl/wilkinson_cosim.sv
 
-.PHONY: all cosim pytest test signoff channel bench clean
+.PHONY: all setup cosim pytest test signoff channel bench clean
 
 all: cosim
+
+setup: cosim
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # ----------------------------------------------------------------------------
 # Logic for d_cosim

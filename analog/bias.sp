@@ -26,21 +26,30 @@ XMM3   m3      IBIAS   VSS    VSS  sg13_lv_nmos w=10u   l=4u  ng=20      $ IB_PD
 XMC3   IB_PDH  vcn     m3     VSS  sg13_lv_nmos w=10u   l=1u  ng=20
 XMM4   m4      IBIAS   VSS    VSS  sg13_lv_nmos w=2.5u  l=4u  ng=5       $ IB_RAMP 250 nA
 XMC4   IB_RAMP vcn     m4     VSS  sg13_lv_nmos w=2.5u  l=1u  ng=5
-XMM5   m5      IBIAS   VSS    VSS  sg13_lv_nmos w=10u   l=4u  ng=20      $ IB_COMP 1 uA
-XMC5   IB_COMP vcn     m5     VSS  sg13_lv_nmos w=10u   l=1u  ng=20
+XMM5   m5      IBIAS   VSS    VSS  sg13_lv_nmos w=2.5u  l=4u  ng=5       $ IB_COMP 0.25 uA
+XMC5   IB_COMP vcn     m5     VSS  sg13_lv_nmos w=2.5u  l=1u  ng=5
 
 * ----------------------------------------------------------------------------
 * Reference voltages
 * ----------------------------------------------------------------------------
-XMPK   VREF_K  pg      VDDA   VDDA sg13_lv_pmos w=1u    l=4u             $ 0.25 uA
-XMDK   VREF_K  VREF_K  VSS    VSS  sg13_lv_nmos w=0.15u l=7u             $ 0.44 V
 XMPI   VREF_IN pg      VDDA   VDDA sg13_lv_pmos w=2u    l=4u             $ 0.5 uA
 XMDI   VREF_IN VREF_IN VSS    VSS  sg13_lv_nmos w=0.15u l=9u             $ 0.60 V
 XMPP   VREF_PARK pg    VDDA   VDDA sg13_lv_pmos w=2u    l=4u             $ 0.5 uA
 XMDP   VREF_PARK VREF_PARK VSS VSS sg13_lv_nmos w=0.15u l=9u             $ copy of VREF_IN
-XCK    VREF_K  VSS cap_cmim w=10u l=10u                                  $ 0.15 pF against gate coupling
 XCI    VREF_IN VSS cap_cmim w=10u l=10u
 XCP    VREF_PARK VSS cap_cmim w=36u l=36u                                $ 2 pF, parked plates see the CSP output edges
+
+* ----------------------------------------------------------------------------
+* Baseline reference
+* ----------------------------------------------------------------------------
+* VREF_K is a divider of VDDA plus a mirrored current through the same
+* resistors. The divider share falls at the slow corner with its 1.08 V
+* supply, while the current share rises with the wcs sheet resistance, so
+* the two cancel to a few mV. A diode reference moved by 150 mV.
+XMPK   VREF_K  pg      VDDA   VDDA sg13_lv_pmos w=0.8u  l=4u             $ 0.2 uA into the divider
+XRKT   VDDA    VREF_K  VSS  rhigh w=0.5u l=620.7u                         $ 1.8 Mohm
+XRKB   VREF_K  VSS     VSS  rhigh w=0.5u l=231.5u                          $ 0.7 Mohm, trimmed for 0.44 V
+XCK    VREF_K  VSS cap_cmim w=10u l=10u                                  $ 0.15 pF against gate coupling
 
 * ----------------------------------------------------------------------------
 * Reset level

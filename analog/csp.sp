@@ -36,6 +36,14 @@ XMPC2 OUT    vcp    p2   VDDA sg13_lv_pmos w=8u   l=1u  ng=2  ; load cascode, ma
 XMP1  p1     dref   VDDA VDDA sg13_lv_pmos w=4u   l=2u  ng=1  ; mirror, gm below half the input gm
 XMP2  p2     dref   VDDA VDDA sg13_lv_pmos w=4u   l=2u  ng=1  ; mirror, matched to XMP1
 
+* bias decoupling
+XCD1  vbn    VSS  cap_cmim w=15u l=15u
+XCD2  vcn    VSS  cap_cmim w=15u l=15u
+XCD3  VDDA   vcp  cap_cmim w=15u l=15u
+XCD4  VDDA   IB_CSP cap_cmim w=15u l=15u
+XCD5  VDDA   IB_KRUM cap_cmim w=15u l=15u
+XCD6  kbn    VSS  cap_cmim w=10u l=10u
+
 * cascode booster
 XMRB  vcn1   d1     tail VSS  sg13_lv_nmos w=20u  l=1u  ng=2  ; holds d1 about 0.13 V above the tail
 XMRL  vcn1   IB_CSP VDDA VDDA sg13_lv_pmos w=1u   l=4u  ng=1  ; 0.5 uA booster load
@@ -66,12 +74,12 @@ XCF16 plate  OUT  cap_cmim w=1.44u l=1.44u
 * T-switch
 XS1   IN     RANGE   tee   VSS sg13_lv_nmos w=1u l=0.5u ng=1  ; series, small to keep IN light in high gain
 XS2   tee    RANGE   plate VSS sg13_lv_nmos w=1u l=0.5u ng=1  ; series
-XS3   tee    RANGE_B VREF_PARK VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ; parks the middle node
-XS4   plate  RANGE_B VREF_PARK VSS sg13_lv_nmos w=0.5u l=0.5u ng=1 ; parks the floating plate
+XS3   tee    RANGE_B VREF_PARK VSS sg13_lv_nmos w=2u l=0.5u ng=2  ; parks the middle node
+XS4   plate  RANGE_B VREF_PARK VSS sg13_lv_nmos w=4u l=0.5u ng=4  ; wide, only 0.48 V of gate drive at 1.08 V and the 40 fF plate follows OUT otherwise
 
-* range load, keeps the closed-loop time constant in low gain
-XCL1  OUT    load cap_cmim w=9u l=9u
-XSL   load   RANGE   VSS   VSS sg13_lv_nmos w=4u l=0.13u ng=2  ; ground-side switch, full gate drive
+* range input load, keeps the feedback factor in low gain
+XCA   IN     cadd cap_cmim w=16u l=16u
+XSA   cadd   RANGE   VSS   VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; short and narrow, its off-state noise reaches IN through XCA
 
 * ----------------------------------------------------------------------------
 * Krummenacher bias
@@ -79,28 +87,26 @@ XSL   load   RANGE   VSS   VSS sg13_lv_nmos w=4u l=0.13u ng=2  ; ground-side swi
 
 XMK0  IB_KRUM IB_KRUM VDDA VDDA sg13_lv_pmos w=8u l=5u ng=8  ; 100 nA diode, 12.5 nA per 1 um finger
 XMK1  ktail  IB_KRUM VDDA VDDA sg13_lv_pmos w=1u l=5u ng=1   ; 2Ip = 12.5 nA, one finger
-XMK2  kt2    IB_KRUM VDDA VDDA sg13_lv_pmos w=3u l=5u ng=3   ; low-gain pair tail, three fingers
-XSK2  kt2    RANGE_B ktail2 VDDA sg13_lv_pmos w=0.15u l=5u ng=1 ; low-gain enable, long for a low off current when hot
+XMK2  ktail  kg2     VDDA VDDA sg13_lv_pmos w=3u l=5u ng=3   ; 6Ip more in low gain, three fingers
+XSG3  kg2    RANGE_B IB_KRUM VDDA sg13_lv_pmos w=0.3u l=0.5u ng=1 ; gate pass in low gain
+XSG4  kg2    RANGE   VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u ng=1 ; gate off in high gain
 XMK3  kref   IB_KRUM VDDA VDDA sg13_lv_pmos w=2u l=5u ng=2   ; 25 nA into the sink reference
 XMK5  kbn    VREF_K kref VDDA  sg13_lv_pmos w=4u l=1u ng=4   ; XT4A density, holds kref at the ktail voltage
 XMK4  kbn    kbn   VSS  VSS   sg13_lv_nmos w=0.6u l=10u ng=4 ; sink reference diode, narrow so its Vds stays above 4 kT/q when hot
 XT6B  X      kbn   VSS  VSS   sg13_lv_nmos w=0.15u l=10u ng=1 ; Ip, one finger
-XT6C  kt6    kbn6  VSS  VSS   sg13_lv_nmos w=0.45u l=10u ng=3 ; 3Ip more in low gain
+XT6C  X      kbn6  VSS  VSS   sg13_lv_nmos w=0.45u l=10u ng=3 ; 3Ip more in low gain
 XSG1  kbn6   RANGE   kbn VSS  sg13_lv_nmos w=0.3u l=0.5u ng=1 ; gate pass in low gain
 XSG2  kbn6   RANGE_B VSS VSS  sg13_lv_nmos w=0.3u l=0.5u ng=1 ; gate off in high gain
-XSK6  X      RANGE kt6  VSS   sg13_lv_nmos w=0.15u l=5u ng=1 ; low-gain enable, long for a low off current when hot
 
 * ----------------------------------------------------------------------------
 * Krummenacher feedback
 * ----------------------------------------------------------------------------
 
-XT4A  IN     VREF_K ktail  VDDA sg13_lv_pmos w=1u l=1u ng=1  ; weak inversion, small gate on OUT and IN
-XT4B  X      OUT    ktail  VDDA sg13_lv_pmos w=1u l=1u ng=1  ; matched to XT4A
-
-* The low-gain pair repeats XT4A/XT4B three times at the same current
-* density, so the pair transconductance scales exactly with Ip.
-XT4C  IN     VREF_K ktail2 VDDA sg13_lv_pmos w=3u l=1u ng=3
-XT4D  X      OUT    ktail2 VDDA sg13_lv_pmos w=3u l=1u ng=3
+* One pair serves both ranges. It stays in weak inversion at 4Ip, so its
+* transconductance scales with the tail current alone and no series switch
+* sits in a nA path.
+XT4A  IN     VREF_K ktail  VDDA sg13_lv_pmos w=4u l=1u ng=4
+XT4B  X      OUT    ktail  VDDA sg13_lv_pmos w=4u l=1u ng=4
 
 * leakage sink, stacked to keep X above 0.15 V and XT6B saturated when hot
 XT6A1 IN     X s6a1   VSS sg13_lv_nmos w=0.15u l=10u ng=1
@@ -134,6 +140,5 @@ Cw_vcn1  vcn1  VSS  1f
 Cw_dref  dref  VSS  2f
 Cw_plate plate VSS  2f
 Cw_kt    ktail VSS  1f
-Cw_kt2   ktail2 VSS 1f
 
 .ends csp

@@ -26,7 +26,7 @@ XLCSP   ib_csp  ib_csp  scsp  vdda sg13_lv_pmos w=4u   l=8u
 XLKRUM  ib_krum ib_krum skrum vdda sg13_lv_pmos w=0.4u l=8u
 XLPDH   ib_pdh  ib_pdh  spdh  vdda sg13_lv_pmos w=4u   l=8u
 XLRAMP  ib_ramp ib_ramp sramp vdda sg13_lv_pmos w=1u   l=8u
-XLCOMP  ib_comp ib_comp scomp vdda sg13_lv_pmos w=4u   l=8u
+XLCOMP  ib_comp ib_comp scomp vdda sg13_lv_pmos w=1u   l=8u
 
 * ----------------------------------------------------------------------------
 * Reference loads
@@ -55,38 +55,40 @@ CHC     hc   0  1p
 .save v(vref_in) v(vref_park) v(vref_k) v(vrst) v(hc) i(VMCSP) i(VMKRUM) i(VMPDH) i(VMRAMP) i(VMCOMP) i(VBIAS)
 +     v(ib_csp) v(x1.vcn) v(x1.fa)
 
+* ----------------------------------------------------------------------------
+* Diagnostics
+* ----------------------------------------------------------------------------
+* No row reads this bench, so every value is printed as a diagnostic, and
+* values are taken with vector algebra because meas prints its own lines.
 .control
 set num_threads=1
 tran 2n 40u 0 10n
+linearize
 let tend = 29.5u
+let at_end = (time ge tend) * (time lt tend + 2n)
+let scale = 1 / mean(at_end)
 
-* values before the reset test
-meas tran i_csp  find i(VMCSP)  at=$&tend
-meas tran i_krum find i(VMKRUM) at=$&tend
-meas tran i_pdh  find i(VMPDH)  at=$&tend
-meas tran i_ramp find i(VMRAMP) at=$&tend
-meas tran i_comp find i(VMCOMP) at=$&tend
-meas tran i_dd   find i(VBIAS)  at=$&tend
-meas tran v_k    find v(vref_k)    at=$&tend
-meas tran v_in   find v(vref_in)   at=$&tend
-meas tran v_park find v(vref_park) at=$&tend
-meas tran v_rst  find v(vrst)      at=$&tend
-let i_csp_ua  = i_csp  * 1e6
-let i_krum_na = i_krum * 1e9
-let i_pdh_ua  = i_pdh  * 1e6
-let i_ramp_na = i_ramp * 1e9
-let i_comp_ua = i_comp * 1e6
-let idd_ua    = -i_dd   * 1e6
-echo "i_csp_ua = $&i_csp_ua"
-echo "i_krum_na = $&i_krum_na"
-echo "i_pdh_ua = $&i_pdh_ua"
-echo "i_ramp_na = $&i_ramp_na"
-echo "i_comp_ua = $&i_comp_ua"
-echo "vref_k = $&v_k"
-echo "vref_in = $&v_in"
-echo "vref_park = $&v_park"
-echo "vrst = $&v_rst"
-echo "idd_ua = $&idd_ua"
+* levels before the reset test
+let i_csp_ua  = mean(i(VMCSP)  * at_end) * scale * 1e6
+let i_krum_na = mean(i(VMKRUM) * at_end) * scale * 1e9
+let i_pdh_ua  = mean(i(VMPDH)  * at_end) * scale * 1e6
+let i_ramp_na = mean(i(VMRAMP) * at_end) * scale * 1e9
+let i_comp_ua = mean(i(VMCOMP) * at_end) * scale * 1e6
+let idd_ua    = -mean(i(VBIAS) * at_end) * scale * 1e6
+let v_k    = mean(v(vref_k)    * at_end) * scale
+let v_in   = mean(v(vref_in)   * at_end) * scale
+let v_park = mean(v(vref_park) * at_end) * scale
+let v_rst  = mean(v(vrst)      * at_end) * scale
+echo "diag i_csp_ua: $&i_csp_ua"
+echo "diag i_krum_na: $&i_krum_na"
+echo "diag i_pdh_ua: $&i_pdh_ua"
+echo "diag i_ramp_na: $&i_ramp_na"
+echo "diag i_comp_ua: $&i_comp_ua"
+echo "diag idd_ua: $&idd_ua"
+echo "diag vref_k_v: $&v_k"
+echo "diag vref_in_v: $&v_in"
+echo "diag vref_park_v: $&v_park"
+echo "diag vrst_v: $&v_rst"
 
 * start-up, last time any output is outside 1% or 2 mV of its final value
 let before = time lt tend
@@ -99,33 +101,33 @@ let bad = before * (abs(v(vref_park) - v_park) gt 2e-3)
 let late = late + bad - late * bad
 let bad = before * (abs(v(vrst) - v_rst) gt 2e-3)
 let late = late + bad - late * bad
-let bad = before * (abs(i(VMCSP) - i_csp) gt abs(0.01 * i_csp))
+let bad = before * (abs(i(VMCSP) * 1e6 - i_csp_ua) gt abs(0.01 * i_csp_ua))
 let late = late + bad - late * bad
-let bad = before * (abs(i(VMKRUM) - i_krum) gt abs(0.01 * i_krum))
+let bad = before * (abs(i(VMKRUM) * 1e9 - i_krum_na) gt abs(0.01 * i_krum_na))
 let late = late + bad - late * bad
-let bad = before * (abs(i(VMPDH) - i_pdh) gt abs(0.01 * i_pdh))
+let bad = before * (abs(i(VMPDH) * 1e6 - i_pdh_ua) gt abs(0.01 * i_pdh_ua))
 let late = late + bad - late * bad
-let bad = before * (abs(i(VMRAMP) - i_ramp) gt abs(0.01 * i_ramp))
+let bad = before * (abs(i(VMRAMP) * 1e9 - i_ramp_na) gt abs(0.01 * i_ramp_na))
 let late = late + bad - late * bad
-let bad = before * (abs(i(VMCOMP) - i_comp) gt abs(0.01 * i_comp))
+let bad = before * (abs(i(VMCOMP) * 1e6 - i_comp_ua) gt abs(0.01 * i_comp_ua))
 let late = late + bad - late * bad
-let settle_us = vecmax(time * late) * 1e6
-echo "settle_us = $&settle_us"
+let bias_settle_us = vecmax(time * late) * 1e6
+echo "diag bias_settle_us: $&bias_settle_us"
 
 * reset of 1 pF from 0.86 V
-meas tran vrst_peak max v(vrst) from=30.49u to=30.6u
-meas tran vrst_end find v(vrst) at=30.54u
-meas tran hold_end find v(hc) at=30.51u
-let vrst_peak_v = vrst_peak
-let vrst_err_mv = (vrst_end - v_rst) * 1e3
-let reset_err_mv = (hold_end - v_rst) * 1e3
-echo "vrst_peak_v = $&vrst_peak_v"
-echo "vrst_err_mv = $&vrst_err_mv"
-echo "reset_err_mv = $&reset_err_mv"
+let win_peak = (time ge 30.49u) * (time le 30.6u)
+let vrst_peak_v = vecmax(v(vrst) * win_peak)
+let at_vrst = (time ge 30.54u) * (time lt 30.542u)
+let at_hold = (time ge 30.51u) * (time lt 30.512u)
+let vrst_err_mv = (mean(v(vrst) * at_vrst) / mean(at_vrst) - v_rst) * 1e3
+let reset_err_mv = (mean(v(hc) * at_hold) / mean(at_hold) - v_rst) * 1e3
+echo "diag vrst_peak_v: $&vrst_peak_v"
+echo "diag vrst_err_mv: $&vrst_err_mv"
+echo "diag reset_err_mv: $&reset_err_mv"
 
 * VREF_PARK disturbance from a 0.36 V output edge
-meas tran park_peak max v(vref_park) from=30u to=31u
-let park_step_mv = (park_peak - v_park) * 1e3
-echo "park_step_mv = $&park_step_mv"
+let win_park = (time ge 30u) * (time le 31u)
+let park_step_mv = (vecmax(v(vref_park) * win_park) - v_park) * 1e3
+echo "diag park_step_mv: $&park_step_mv"
 .endc
 .end

@@ -4,9 +4,8 @@ comparator testbench: delay, kickback, offset and supply current
 * ----------------------------------------------------------------------------
 
 .param cmlow  = 0.44
-.param cmhigh = 0.84
+.param cmhigh = 0.86
 .param vod    = 1m
-.param lsb    = 1.406m
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -21,15 +20,15 @@ VDDA5   vdda5   0  {vdd}
 * ----------------------------------------------------------------------------
 * Bias stand-in
 * ----------------------------------------------------------------------------
-IB1     ib1  0  1u
+IB1     ib1  0  0.25u
 RB1     ib1  0  100Meg
-IB2     ib2  0  1u
+IB2     ib2  0  0.25u
 RB2     ib2  0  100Meg
-IB3     ib3  0  1u
+IB3     ib3  0  0.25u
 RB3     ib3  0  100Meg
-IB4     ib4  0  1u
+IB4     ib4  0  0.25u
 RB4     ib4  0  100Meg
-IB5     ib5  0  1u
+IB5     ib5  0  0.25u
 RB5     ib5  0  100Meg
 
 * ----------------------------------------------------------------------------
@@ -37,11 +36,12 @@ RB5     ib5  0  100Meg
 * ----------------------------------------------------------------------------
 * The free-running clock serves the kickback, offset and current cases. The
 * delay cases get a gated copy that stops low for 60 ns around every input
-* step, so the first edge after each gap sees a settled 1 mV overdrive.
+* step, so the first edge after each gap sees a settled 1 mV overdrive. The
+* gate opens and closes in the low half of the clock to avoid a runt pulse.
 VCLK    ckraw   0  pulse(0 {vddd} 5n 200p 200p 4.8n 10n)
 RCLK    ckraw   ck1  1k
 XBCLK   clk     ck1  vddd 0 sg13g2_buf_1
-BGATE   ckgate  0  V = v(ckraw) * (time < 100n || (time > 160n && time < 200n) || (time > 260n && time < 300n) || time > 360n ? 1 : 0)
+BGATE   ckgate  0  V = v(ckraw) * (time < 102n || (time > 162n && time < 202n) || (time > 262n && time < 302n) || time > 362n ? 1 : 0)
 RGATE   ckgate  ck2  1k
 XBGATE  clkd    ck2  vddd 0 sg13g2_buf_1
 
@@ -88,9 +88,10 @@ CL3     out3 0 5f
 CL4     out4 0 5f
 
 * ----------------------------------------------------------------------------
-* Offset case, INP ramped 4 mV across INN in 1.2 us
+* Offset case, INP swept 5 mV up and back across INN
 * ----------------------------------------------------------------------------
-VP5     inp5s  0  pwl(0 {cmlow - 2m} 20n {cmlow - 2m} 1.22u {cmlow + 2m})
+* The mean of the up and down crossings cancels the preamplifier lag.
+VP5     inp5s  0  pwl(0 {cmlow - 2.5m} 20n {cmlow - 2.5m} 620n {cmlow + 2.5m} 1220n {cmlow - 2.5m})
 VN5     inn5s  0  {cmlow}
 RP5     inp5s inp5  10k
 RN5     inn5s inn5  10k
@@ -100,66 +101,91 @@ X5      inp5 inn5 clk out5 ib5 vdda5 0 comparator
 CL5     out5 0 5f
 
 .options method=gear reltol=1e-4
-.save v(vddd) v(vdda3) v(inp3s) v(inn3s) v(inp4s) v(inn4s) v(clk) v(clkd) v(out1) v(out2) v(out5) v(inp3) v(inn3) v(inp4) v(inn4) v(inp5) v(inn5) i(VDDA3)
-+     v(x1.prep) v(x1.pren) v(x1.sb) v(x1.ob)
+.save v(vddd) v(vdda3) v(clk) v(clkd) v(out1) v(out2) v(out5) v(inp3) v(inn3) v(inp4) v(inn4)
++     v(inp3s) v(inn3s) v(inp4s) v(inn4s) v(inp5) v(inn5) i(VDDA3)
 
+* ----------------------------------------------------------------------------
+* Figures
+* ----------------------------------------------------------------------------
+* Crossings are read from a 10 ps grid with vector algebra rather than meas,
+* whose own printout would be taken for figures.
 .control
 set num_threads=1
-tran 100p 1.25u
-
-* delay, both polarities at both common modes
+tran 10p 1.25u 0 100p
+linearize
 let half_d = 0.5 * v(vddd)[0]
 let half_a = 0.5 * v(vdda3)[0]
-meas tran d1r trig v(clkd) val=half_d rise=1 td=150n targ v(out1) val=half_a rise=1 td=150n
-meas tran d1f trig v(clkd) val=half_d rise=1 td=250n targ v(out1) val=half_a fall=1 td=250n
-meas tran d2r trig v(clkd) val=half_d rise=1 td=150n targ v(out2) val=half_a rise=1 td=150n
-meas tran d2f trig v(clkd) val=half_d rise=1 td=250n targ v(out2) val=half_a fall=1 td=250n
+let never = 1
+
+* delay, both polarities at both common modes
+let edge_r = vecmin(time + never * (1 - (v(clkd) gt half_d) * (time gt 160n)))
+let edge_f = vecmin(time + never * (1 - (v(clkd) gt half_d) * (time gt 260n)))
+let d1r = vecmin(time + never * (1 - (v(out1) gt half_a) * (time gt 160n))) - edge_r
+let d1f = vecmin(time + never * (1 - (v(out1) lt half_a) * (time gt 260n))) - edge_f
+let d2r = vecmin(time + never * (1 - (v(out2) gt half_a) * (time gt 160n))) - edge_r
+let d2f = vecmin(time + never * (1 - (v(out2) lt half_a) * (time gt 260n))) - edge_f
+let d1r_ns = d1r * 1e9
+let d1f_ns = d1f * 1e9
+let d2r_ns = d2r * 1e9
+let d2f_ns = d2f * 1e9
+echo "diag delay_low_rise_ns: $&d1r_ns"
+echo "diag delay_low_fall_ns: $&d1f_ns"
+echo "diag delay_high_rise_ns: $&d2r_ns"
+echo "diag delay_high_fall_ns: $&d2f_ns"
 let dl = vector(4)
-let dl[0] = d1r
-let dl[1] = d1f
-let dl[2] = d2r
-let dl[3] = d2f
-let worst = vecmax(dl)
-echo "delay_low_rise_ns = $&d1r"
-echo "delay_low_fall_ns = $&d1f"
-echo "delay_high_rise_ns = $&d2r"
-echo "delay_high_fall_ns = $&d2f"
-let delay_ns = worst * 1e9
+let dl[0] = d1r_ns
+let dl[1] = d1f_ns
+let dl[2] = d2r_ns
+let dl[3] = d2f_ns
+let delay_ns = vecmax(dl)
+if vecmin(dl) le 0
+  echo "diag delay: an output missed its edge or started on the wrong side"
+  let delay_ns = 99
+end
 echo "delay_ns = $&delay_ns"
 
 * kickback, peak distance from the source value after the first cycle
-let after = time gt 20e-9
-let e3p = abs(v(inp3) - v(inp3s)) * after
-let e3n = abs(v(inn3) - v(inn3s)) * after
-let e4p = abs(v(inp4) - v(inp4s)) * after
-let e4n = abs(v(inn4) - v(inn4s)) * after
-let k3p = vecmax(e3p)
-let k3n = vecmax(e3n)
-let k4p = vecmax(e4p)
-let k4n = vecmax(e4n)
+let after = time gt 20n
 let kl = vector(4)
-let kl[0] = k3p
-let kl[1] = k3n
-let kl[2] = k4p
-let kl[3] = k4n
+let kl[0] = vecmax(abs(v(inp3) - v(inp3s)) * after)
+let kl[1] = vecmax(abs(v(inn3) - v(inn3s)) * after)
+let kl[2] = vecmax(abs(v(inp4) - v(inp4s)) * after)
+let kl[3] = vecmax(abs(v(inn4) - v(inn4s)) * after)
+let k3p = kl[0] * 1e3
+let k3n = kl[1] * 1e3
+let k4p = kl[2] * 1e3
+let k4n = kl[3] * 1e3
+echo "diag kick_low_inp_mv: $&k3p"
+echo "diag kick_low_inn_mv: $&k3n"
+echo "diag kick_high_inp_mv: $&k4p"
+echo "diag kick_high_inn_mv: $&k4n"
 let kickback_lsb = vecmax(kl) / 1.406e-3
 echo "kickback_lsb = $&kickback_lsb"
 
-* offset, INP minus INN where OUT first rises
-meas tran out5_start find v(out5) at=30n
-meas tran tcross when v(out5)=half_a rise=1 td=30n
-meas tran vp5 find v(inp5) at=$&tcross
-meas tran vn5 find v(inn5) at=$&tcross
-let offset_mv = (vp5 - vn5) * 1e3
-if out5_start > half_a
-  echo "offset out of the ramp range"
-  let offset_mv = 99
+* offset, INP minus INN at the rising and the falling crossing of OUT
+let dif5 = v(inp5) - v(inn5)
+let up = (v(out5) gt half_a) * (time gt 30n) * (time lt 620n)
+let down = (v(out5) lt half_a) * (time gt 630n)
+let t_up = vecmin(time + never * (1 - up))
+let t_down = vecmin(time + never * (1 - down))
+let at_up = (time ge t_up) * (time lt t_up + 10p)
+let at_down = (time ge t_down) * (time lt t_down + 10p)
+let offset_mv = 99
+let crossed = (t_up lt 1) * (t_down lt 1) * (v(out5)[2000] lt half_a)
+if crossed gt 0
+  let os_up = mean(dif5 * at_up) / mean(at_up) * 1e3
+  let os_down = mean(dif5 * at_down) / mean(at_down) * 1e3
+  echo "diag offset_up_mv: $&os_up"
+  echo "diag offset_down_mv: $&os_down"
+  let offset_mv = (os_up + os_down) / 2
+else
+  echo "diag offset: OUT did not cross inside the 5 mV sweep"
 end
 echo "offset_mv = $&offset_mv"
 
 * supply current while clocked
-meas tran idd3 avg i(VDDA3) from=200n to=1.2u
-let iddq_ua = -idd3 * 1e6
+let window = (time gt 200n) * (time lt 1.2u)
+let iddq_ua = -mean(i(VDDA3) * window) / mean(window) * 1e6
 echo "iddq_ua = $&iddq_ua"
 .endc
 .end

@@ -65,7 +65,7 @@ foreach r 0 1
   let shift = (vecmax(vlist) - vecmin(vlist))*1e3
   let vmin = vecmin(vlist)
   echo "shift_mv = $&shift"
-  echo "baseline_min_v = $&vmin"
+  echo "diag range $r baseline_min_v: $&vmin"
 end
 .endc
 .end

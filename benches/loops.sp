@@ -65,8 +65,10 @@ foreach r 0 1
   let t = h/(h0 - h)
   let tmag = abs(t)
   let tph = 180/pi*cph(t)
-  meas ac fu when tmag=1 fall=last
-  meas ac phu find tph when tmag=1 fall=last
+  let freq = real(frequency)
+  let fu = vecmax(freq*(tmag ge 1))
+  let atu = freq eq fu
+  let phu = vecmax(tph*atu - 1e4*(1 - atu))
   let pm = 180 + phu
   while pm > 180
     let pm = pm - 360
@@ -77,7 +79,7 @@ foreach r 0 1
   let fumhz = fu/1e6
   if fu > 0
     echo "csp_pm_deg = $&pm"
-    echo "csp_unity_mhz = $&fumhz"
+    echo "diag range $r csp_unity_mhz: $&fumhz"
   else
     echo "CSP loop measurement failed in range $r"
   end
@@ -103,8 +105,10 @@ foreach r 0 1
     let t = z0/z - 1
     let tmag = abs(t)
     let tph = 180/pi*cph(t)
-    meas ac fk when tmag=1 fall=1
-    meas ac phk find tph when tmag=1 fall=1
+    let freq = real(frequency)
+    let fk = vecmin(freq + 1e12*(tmag ge 1))
+    let atk = freq eq fk
+    let phk = vecmax(tph*atk - 1e4*(1 - atk))
     let pmk = 180 + phk
     while pmk > 180
       let pmk = pmk - 360
@@ -115,7 +119,7 @@ foreach r 0 1
     let fkkhz = fk/1e3
     if fk > 0
       echo "krummenacher_pm_deg = $&pmk"
-      echo "krummenacher_unity_khz = $&fkkhz"
+      echo "diag range $r ileak $i krummenacher_unity_khz: $&fkkhz"
     else
       echo "Krummenacher loop measurement failed in range $r"
     end

@@ -50,20 +50,23 @@ Xcsp in out range range_b vref_in vref_park vref_k ib_csp ib_krum vdda 0 csp
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
 * output noise density
 noise v(out) Vrefin dec 25 1k 10G
 setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum
 setplot noise2
 let total = onoise_total*1e6
-echo "output_noise_uv = $&total"
+echo "diag output_noise_uv: $&total"
 
 * gain per electron from a 1 ke- hit
 save v(out)
 tran 0.02n 160n
-meas tran vbase find v(out) at=19n
-meas tran vpeak max v(out) from=20n to=160n
-let gain = (vpeak - vbase)/1e3*1e6
+let vstart = vecmax(v(out)*(time lt 19n)*(time gt 18n))
+let vpeak = vecmax(v(out)*(time gt 20n))
+let gain = (vpeak - vstart)/1e3*1e6
 if gain > 0
   echo "gain_uv_per_e = $&gain"
 else

@@ -60,20 +60,22 @@ foreach r 0 1
   end
   reset
   tran 0.02n 160n
-  meas tran vbase find v(out) at=19n
-  meas tran vpeak max v(out) from=20n to=160n
-  meas tran tpeak max_at v(out) from=20n to=160n
-  let v10 = vbase + 0.1*(vpeak - vbase)
-  let v90 = vbase + 0.9*(vpeak - vbase)
-  meas tran t10 when v(out)=v10 rise=1
-  meas tran t90 when v(out)=v90 rise=1
-  if (tpeak > 20n) & (vpeak > vbase)
+
+  * peak and edges from vectors, since a .meas line would print as a figure
+  let window = time gt 20n
+  let vstart = vecmax(v(out)*(time lt 19n)*(time gt 18n))
+  let vpeak = vecmax(v(out)*window)
+  let tpeak = vecmax(time*(v(out) ge vpeak)*window)
+  let v10 = vstart + 0.1*(vpeak - vstart)
+  let v90 = vstart + 0.9*(vpeak - vstart)
+  let t10 = vecmin(time + 1*((v(out) lt v10) | (time lt 20n)))
+  let t90 = vecmin(time + 1*((v(out) lt v90) | (time lt 20n)))
+  if (tpeak > 20n) & (vpeak > vstart + 0.1) & (t90 < tpeak)
     let peaking = (tpeak - 20n)*1e9
     let rise = (t90 - t10)*1e9
-    let amp = (vpeak - vbase)*1e3
+    let amp = (vpeak - vstart)*1e3
     echo "peaking_ns = $&peaking"
-    echo "rise_ns = $&rise"
-    echo "amplitude_mv = $&amp"
+    echo "diag range $r rise_ns: $&rise amplitude_mv: $&amp"
   else
     echo "peaking measurement failed in range $r"
   end

@@ -73,8 +73,8 @@ let linearity_lsb = vecmax(abs(y - fit))/lsb
 let ramp_top_v = v(ramp)[60080]
 
 echo "hold_drift_lsb = $&hold_drift_lsb"
-echo "slope_lsb_per_cycle = $&slope_lsb_per_cycle"
-echo "linearity_lsb = $&linearity_lsb"
-echo "ramp_top_v = $&ramp_top_v"
+echo "diag slope_lsb_per_cycle: $&slope_lsb_per_cycle"
+echo "diag linearity_lsb: $&linearity_lsb"
+echo "diag ramp_top_v: $&ramp_top_v"
 .endc
 .end

@@ -39,10 +39,11 @@ foreach level 0 1
   reset
   op
   let target = v(csp_out)
+  set target_v = "$&target"
   alterparam powered = 0
   reset
   tran 50n 220u
-  let error = abs(v(csp_out) - target)
+  let error = abs(v(csp_out) - $target_v)
   let last = length(error) - 1
   let settle = 220
   if error[last] < 2 * lsb
@@ -55,7 +56,7 @@ foreach level 0 1
     end
     let settle = time[index] * 1e6
   end
-  echo "range $level: baseline $&target V"
+  echo "diag range $level baseline_v: $target_v"
   echo "settle_us = $&settle"
   destroy all
 end

@@ -56,9 +56,9 @@ The table lists every case with the run that covers it.
      - The threshold is auto-zeroed by sampling HOLD onto RAMP and running
        3 ramp steps (a logic parameter). The comparator preamplifier is
        sized for 0.5 mV rms.
-     - comparator bench offset_mv over 8 mismatch samples. The channel
-       mismatch run and the model's noise-hit rate are not built yet
-       (pending).
+     - comparator bench offset over 8 mismatch samples
+       (comparator_offset row). The channel mismatch run and the model's
+       noise-hit rate are not built yet (pending).
    * - 4
      - The ramp source is never switched off, so in reset its 70 nA flows
        into the threshold node and shifts it by 2.6 to 31 mV.
@@ -136,7 +136,12 @@ The table lists every case with the run that covers it.
        against that threshold. A sample that is followed by a rise of
        more than 3 LSB is rejected, and zeroing repeats after 128 cycles
        with BUSY high (at most 4 times).
-     - channel bench hit during a periodic ZERO (pending until placed).
+     - channel bench: a 40 ke- hit in the comparison steps of a periodic
+       ZERO. Still open: a hit during the joint sampling that peaks
+       before the sample closes is taken as baseline, which one
+       capacitor and one comparator cannot detect. The rule for the fix
+       (the last good threshold on its own capacitor, with the
+       comparator switched between the two) stands in the pending list.
    * - 14
      - Parked Cf units couple the CSP output to its non-inverting input
        in high gain, a positive feedback path that a stiff bench
