@@ -85,7 +85,7 @@ echo "diag i_pdh_ua: $&i_pdh_ua"
 echo "diag i_ramp_na: $&i_ramp_na"
 echo "diag i_comp_ua: $&i_comp_ua"
 echo "diag idd_ua: $&idd_ua"
-echo "diag vref_k_v: $&v_k"
+echo "vref_k_v = $&v_k"
 echo "diag vref_in_v: $&v_in"
 echo "diag vref_park_v: $&v_park"
 echo "diag vrst_v: $&v_rst"

@@ -80,9 +80,13 @@ Clb BUSY  0 10f
 
 .control
 set num_threads=1
+
+* The d_cosim instance makes ngspice cut trtol from 7 to 1, which doubles the
+* time points per clock cycle. Restore the default that every analog bench uses.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
-tran 0.5n 35u
+tran 0.5n 35u 0 1n
 linearize i(vsensor) v(RANGE) v(VALID) v(BUSY) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) v(CODE6) v(CODE7) v(xchannel.xafe.csp_out) v(xchannel.xafe.hold) v(xchannel.xafe.ramp)
 let i_sensor = i(vsensor)
 let range = v(RANGE)

@@ -186,6 +186,6 @@ echo "offset_mv = $&offset_mv"
 * supply current while clocked
 let window = (time gt 200n) * (time lt 1.2u)
 let iddq_ua = -mean(i(VDDA3) * window) / mean(window) * 1e6
-echo "iddq_ua = $&iddq_ua"
+echo "diag iddq_ua: $&iddq_ua"
 .endc
 .end

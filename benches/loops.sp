@@ -17,16 +17,17 @@ Vdda  vdda 0 {vdd}
 Vddd  vddd 0 {vddd}
 
 * ----------------------------------------------------------------------------
-* Bias stand-in
+* Bias block
 * ----------------------------------------------------------------------------
 
-Ibcsp   ib_csp    0 1u
-Rbcsp   ib_csp    0 100meg
-Ibkrum  ib_krum   0 100n
-Rbkrum  ib_krum   0 100meg
-Vrefin  vref_in   0 dc 0.60 ac {1-inject}
-Vpark   vref_park 0 0.60
-Vrefk   vref_k    0 0.44
+* The bias block supplies the currents, VREF_K and the parking reference, so
+* the parked plates see its real source impedance. The injection source sits
+* in series with its VREF_IN, and the unused branch sinks are tied to VDDA.
+Ibias   0 ibias 1u
+Rbias   ibias 0 100meg
+Xbias   ibias vref_in_bias vref_park vref_k vrst ib_csp ib_krum vdda vdda vdda
++       vdda 0 bias
+Vrefin  vref_in   vref_in_bias dc 0 ac {1-inject}
 
 * ----------------------------------------------------------------------------
 * Range drivers

@@ -36,6 +36,10 @@ Xchannel IN RANGE IBIAS CLK RST_N
 
 .control
 set num_threads=1
+
+* The d_cosim instance makes ngspice cut trtol from 7 to 1, which doubles the
+* time points per clock cycle. Restore the default that every analog bench uses.
+set xtrtol=7
 tran 1n 10.5u
 meas tran idda avg i(vdda) from=0.5u to=10.5u
 let analog = (-idda + ibias) * vdd * 1e6
