@@ -50,7 +50,7 @@ Xcsp in out range range_b vref_in vref_park vref_k ib_csp ib_krum vdda 0 csp
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(out)
+save v(out) v(vref_k)
 foreach r 0 1
   alterparam range=$r
   let vlist = vector(3)
@@ -62,7 +62,9 @@ foreach r 0 1
     let vlist[k] = v(out)
     let k = k + 1
   end
-  let shift = (vecmax(vlist) - vecmin(vlist))*1e3
+  * The excursion is taken from VREF_K, where the Krummenacher loop puts the
+  * baseline, so that a loop stuck at a rail is not read as no shift.
+  let shift = max(vecmax(vlist) - v(vref_k), v(vref_k) - vecmin(vlist))*1e3
   let vmin = vecmin(vlist)
   echo "shift_mv = $&shift"
   echo "diag range $r baseline_min_v: $&vmin"

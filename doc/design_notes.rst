@@ -76,3 +76,27 @@ The first channel netlist listed the d_cosim vector bits least
 significant first, which drove the range input with the clock. The nodes
 of each vector are listed most significant bit first, as a digital-only
 test of the model showed.
+
+3. Testbenches and simulation
+=============================
+
+3.1 Leakage figure blind to a stuck loop
+----------------------------------------
+
+The leakage testbench first took the baseline shift as the spread of the
+CSP output over the three leakage currents. With the gates of the T6A
+sink tied to the T6B reference by mistake, the loop lost control, the
+output sat at 0.134 V for every leakage current, and the spread was
+0.1 mV, a pass. The shift is now taken from VREF_K, where the
+Krummenacher loop puts the baseline. The same slip then reads 306 mV at
+the typical corner, against 2.6 to 3.4 mV for the intended circuit
+(schematic, ``signoff sim`` leakage at typical).
+
+3.2 Whole-channel runs held to small steps
+------------------------------------------
+
+With d_cosim in the netlist, ngspice sets the truncation-error factor to
+1, so the channel and power testbenches took about 95 time points per
+clock cycle, most of them at the StrongARM decisions. A 1.5 us profile of
+the power testbench ran in 124 s. Setting ``xtrtol`` to 7 in the control
+section brought it to 70 s.
