@@ -6,7 +6,12 @@ comwilk channel bench
 .include $ROOT/analog/afe.sp
 .include $ROOT/analog/channel.sp
 .model wilkinson_logic d_cosim simulation="$ROOT/build/cosim/wilkinson_cosim.so"
-.options method=gear reltol=1e-4
+* The whole channel runs at the ngspice default reltol of 1e-3, because at
+* 1e-4 the comparator decisions at every clock edge take more than half an
+* hour of CPU for 35 us. Over a 1.5 us run with a 15 ke- hit, HOLD, RAMP and
+* the CSP output sampled at the end of each cycle differ by at most 0.13 mV
+* between the two settings.
+.options method=gear reltol=1e-3
 
 .param ileak = 0
 .param qe    = 1.602176634e-19
@@ -76,7 +81,7 @@ Clv VALID 0 10f
 Clb BUSY  0 10f
 
 .save i(vsensor) v(RANGE) v(VALID) v(BUSY) v(CODE0) v(CODE1) v(CODE2) v(CODE3)
-+ v(CODE4) v(CODE5) v(CODE6) v(CODE7) v(xchannel.xafe.csp_out) v(xchannel.xafe.hold) v(xchannel.xafe.ramp)
++ v(CODE4) v(CODE5) v(CODE6) v(CODE7) v(xchannel.csp_out) v(xchannel.hold) v(xchannel.ramp)
 
 .control
 set num_threads=1
@@ -87,7 +92,7 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 tran 0.5n 35u 0 1n
-linearize i(vsensor) v(RANGE) v(VALID) v(BUSY) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) v(CODE6) v(CODE7) v(xchannel.xafe.csp_out) v(xchannel.xafe.hold) v(xchannel.xafe.ramp)
+linearize i(vsensor) v(RANGE) v(VALID) v(BUSY) v(CODE0) v(CODE1) v(CODE2) v(CODE3) v(CODE4) v(CODE5) v(CODE6) v(CODE7) v(xchannel.csp_out) v(xchannel.hold) v(xchannel.ramp)
 let i_sensor = i(vsensor)
 let range = v(RANGE)
 let valid = v(VALID)
@@ -101,9 +106,9 @@ let code5 = v(CODE5)
 let code6 = v(CODE6)
 let code7 = v(CODE7)
 wrdata channel.txt i_sensor range valid busy code0 code1 code2 code3 code4 code5 code6 code7
-let csp_out = v(xchannel.xafe.csp_out)
-let hold = v(xchannel.xafe.hold)
-let ramp = v(xchannel.xafe.ramp)
+let csp_out = v(xchannel.csp_out)
+let hold = v(xchannel.hold)
+let ramp = v(xchannel.ramp)
 wrdata analog.txt csp_out hold ramp busy
 .endc
 .end

@@ -8,6 +8,12 @@ comwilk analog power at a 100 kHz hit rate
 .include $ROOT/analog/afe.sp
 .include $ROOT/analog/channel.sp
 .model wilkinson_logic d_cosim simulation="$ROOT/build/cosim/wilkinson_cosim.so"
+* The whole channel runs at the ngspice default reltol of 1e-3, because at
+* 1e-4 the comparator decisions at every clock edge take more than half an
+* hour of CPU for 35 us. Over a 1.5 us run with a 15 ke- hit, HOLD, RAMP and
+* the CSP output sampled at the end of each cycle differ by at most 0.13 mV
+* between the two settings.
+.options method=gear reltol=1e-3
 
 .param qe     = 1.602176634e-19
 .param width  = 4n
@@ -16,7 +22,8 @@ comwilk analog power at a 100 kHz hit rate
 
 Vdda  VDDA 0 {vdd}
 Vddd  VDDD 0 {vddd}
-Ibias 0 IBIAS {ibias}
+Ibias 0 IBIAS_SRC {ibias}
+Vibias IBIAS_SRC IBIAS 0
 Rbias IBIAS 0 100meg
 
 Vclk   CLK_SRC 0 pulse(0 {vddd} 5n 200p 200p 4.8n 10n)
@@ -32,7 +39,7 @@ Xchannel IN RANGE IBIAS CLK RST_N
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 VALID BUSY
 + VDDA VDDD 0 channel
 
-.save i(vdda)
+.save i(vdda) i(vibias) v(VDDA)
 
 .control
 set num_threads=1
@@ -42,7 +49,9 @@ set num_threads=1
 set xtrtol=7
 tran 1n 10.5u
 meas tran idda avg i(vdda) from=0.5u to=10.5u
-let analog = (-idda + ibias) * vdd * 1e6
+meas tran ibias_a avg i(vibias) from=0.5u to=10.5u
+meas tran vdda_v avg v(VDDA) from=0.5u to=10.5u
+let analog = (-idda + ibias_a) * vdda_v * 1e6
 echo "analog_uw = $&analog"
 .endc
 .end

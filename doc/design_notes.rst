@@ -100,3 +100,22 @@ With d_cosim in the netlist, ngspice sets the truncation-error factor to
 clock cycle, most of them at the StrongARM decisions. A 1.5 us profile of
 the power testbench ran in 124 s. Setting ``xtrtol`` to 7 in the control
 section brought it to 70 s.
+
+3.3 Channel testbench over its time limit
+-----------------------------------------
+
+With reltol at 1e-4 the 35 us channel testbench ran for 40 minutes of CPU
+at the typical corner, at the limit that its configuration allows. The
+channel and power testbenches now run at the ngspice default of 1e-3,
+which halves their time. A 1.5 us run of the power testbench with a
+15 ke- hit was made at both settings. Sampled at the end of each clock
+cycle, HOLD, RAMP and the CSP output differ by at most 0.13 mV, and the
+analog power by 0.5 %.
+
+3.4 Power figure that could not be computed
+-------------------------------------------
+
+The power testbench took the bias current and the supply voltage from
+deck parameters inside its control section, where ngspice does not see
+them, so it stopped without a figure. Both are now measured, the bias
+current through a zero-volt source in series with the bias input.
