@@ -6,12 +6,7 @@ comwilk channel bench
 .include $ROOT/analog/afe.sp
 .include $ROOT/analog/channel.sp
 .model wilkinson_logic d_cosim simulation="$ROOT/build/cosim/wilkinson_cosim.so"
-* The whole channel runs at the ngspice default reltol of 1e-3, because at
-* 1e-4 the comparator decisions at every clock edge take more than half an
-* hour of CPU for 35 us. Over a 1.5 us run with a 15 ke- hit, HOLD, RAMP and
-* the CSP output sampled at the end of each cycle differ by at most 0.13 mV
-* between the two settings.
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-4
 
 .param ileak = 0
 .param qe    = 1.602176634e-19

@@ -101,16 +101,18 @@ clock cycle, most of them at the StrongARM decisions. A 1.5 us profile of
 the power testbench ran in 124 s. Setting ``xtrtol`` to 7 in the control
 section brought it to 70 s.
 
-3.3 Channel testbench over its time limit
------------------------------------------
+3.3 Channel testbench at its time limit
+---------------------------------------
 
 With reltol at 1e-4 the 35 us channel testbench ran for 40 minutes of CPU
-at the typical corner, at the limit that its configuration allows. The
-channel and power testbenches now run at the ngspice default of 1e-3,
-which halves their time. A 1.5 us run of the power testbench with a
-15 ke- hit was made at both settings. Sampled at the end of each clock
-cycle, HOLD, RAMP and the CSP output differ by at most 0.13 mV, and the
-analog power by 0.5 %.
+at the typical corner, at the limit that its configuration then allowed.
+At the ngspice default of 1e-3 a 1.5 us run of the power testbench took
+half the time, and HOLD, RAMP and the CSP output, sampled at the end of
+each clock cycle, stayed within 0.13 mV of the 1e-4 run. The whole
+channel at 1e-3 stopped with a time step too small at 19.1 us, during the
+zeroing that follows the range change. A setting of 3e-4 saved only a
+quarter of the time on the short run. The channel and power testbenches
+therefore stay at 1e-4, and the channel testbench is allowed 60 minutes.
 
 3.4 Power figure that could not be computed
 -------------------------------------------
