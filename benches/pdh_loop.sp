@@ -60,10 +60,15 @@ Xpdhloop_pdh2  pdhloop_in2 pdhloop_hold2 pdhloop_fb2 pdhloop_hold_rst pdhloop_ho
 
 .control
 set num_threads=1
-save v(pdhloop_hold1) v(pdhloop_fb1) v(pdhloop_hold2) v(pdhloop_fb2)
+save v(pdhloop_hold1) v(pdhloop_fb1) v(pdhloop_hold2) v(pdhloop_fb2) i(Vpdhloop_vdda)
 op
 echo "diag pdhloop hold at 0.44 V input: $&v(pdhloop_hold1)"
 echo "diag pdhloop hold at 0.86 V input: $&v(pdhloop_hold2)"
+
+* Supply of one core, less the tracking current that its output carries
+let pdhloop_supply_ua = 1e6*(-i(Vpdhloop_vdda) - 2e-6)/2
+echo "diag pdhloop supply_ua: $&pdhloop_supply_ua"
+
 ac dec 50 10k 5g
 
 * First fall of each loop gain through 0 dB, interpolated
