@@ -121,3 +121,61 @@ The power testbench took the bias current and the supply voltage from
 deck parameters inside its control section, where ngspice does not see
 them, so it stopped without a figure. Both are now measured, the bias
 current through a zero-volt source in series with the bias input.
+
+4. Peak detector
+================
+
+Figures in this section come from schematic runs of the pdh testbench, or
+of a copy of it with the comparator replaced by 0.9 pF on HOLD, at the
+typical corner unless a note names another.
+
+4.1 Output device that only sources
+-----------------------------------
+
+The first PDH had a diode-loaded first stage and no Miller capacitor. Its
+gain was a few, and near a peak the current of the output device falls
+exponentially, so HOLD crept up by tens of millivolts per decade of time.
+With the comparator replaced by a capacitor, HOLD crept 15.6 LSB after an
+idle reset and stood 17.3 LSB above the threshold. A Miller capacitor
+placed straight from HOLD onto the gate of the output device closed a
+positive loop as soon as that device stopped conducting, and HOLD
+overshot by 30 to 190 mV.
+
+4.2 Cascode as the Miller buffer
+--------------------------------
+
+A cascode on the mirror output, used as the low-impedance point for the
+Miller capacitor, took the gate node G1 only to 0.25 V below VDDA. The
+output device stayed slightly on and HOLD crept 7 LSB. Pulling G1 to
+VDDA made that cascode conduct backwards and kicked HOLD through the
+Miller capacitor. The capacitor now goes to the source of a separate
+common-gate device, held by its own sink current, whose drain is G1.
+
+4.3 Buffer current below the tail current
+-----------------------------------------
+
+With 2 uA in the common-gate branch against a 4 uA tail, the Miller
+current cut the branch off while HOLD slewed, its source rose 0.19 V and
+HOLD overshot by 25 to 50 mV. The branch now carries 4 uA against a 3 uA
+tail.
+
+4.4 Poles of the mirror and of the Miller node
+----------------------------------------------
+
+A 0.3 pF Miller capacitor with an 8 um by 1 um mirror gave 20 to 26
+degrees of phase margin. A 3 um by 0.5 um mirror and 0.15 pF give 56 to
+59 degrees at the typical corner with a 1 uA tracking current.
+
+4.5 Reset switch too slow at the slow corner
+--------------------------------------------
+
+A 1 um reset switch left HOLD at 0.64 V after a 10 ns reset at the slow
+corner, with about 2 pF on the node. The switch is now 6 um wide.
+
+4.6 Length-ratioed bias mirrors
+-------------------------------
+
+Halving the bias branches with 4 um long devices against 2 um units gave
+currents about 22 % low and held values 18 mV short. The bias uses unit
+devices only, and the tail went from four units to three to stay within
+10 uA.

@@ -102,14 +102,17 @@ The table lists every case with the run that covers it.
      - After an idle hold reset the PDH output device pushes its current
        into the reset switch, and HOLD jumps 5 to 16 mV on release.
      - blocks channel_typical
-     - The PDH output gate is pulled to VDDA whenever HOLD is reset.
+     - The PDH output gate is pulled to VDDA and its source switch opens
+       whenever HOLD is reset (HOLD_OFF_B is low in every reset cycle).
      - pdh bench idle_margin_lsb at every corner.
    * - 10
      - A Miller OTA driving a common-source PMOS onto a bare Chold has two
        integrators in its loop, with about 3 degrees of margin.
      - blocks pdh_stability
-     - The charging PMOS is the OTA second stage, with the Miller
-       capacitor from HOLD to the first-stage output.
+     - The charging PMOS is the OTA second stage. The Miller capacitor
+       runs from HOLD into a common-gate branch whose drain is the
+       first-stage output, so the gate swing of the output device does
+       not reach HOLD.
      - loops bench pdh_pm_deg (pdh_stability row); linearity benches.
    * - 11
      - A short PMOS output device leaks near 1 nA at 70 C, fast corner,
