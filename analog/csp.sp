@@ -14,7 +14,7 @@ XMB1  vbn    IB_CSP VDDA VDDA sg13_lv_pmos w=0.5u l=4u  ng=1  ; 0.25 uA copy for
 XMB2  vbn    vbn    VSS  VSS  sg13_lv_nmos w=1u   l=1u  ng=1  ; tail reference diode, one finger of the tail
 
 * cascode gates
-XMB6  vcp    vcp    VDDA VDDA sg13_lv_pmos w=0.3u l=10u ng=1  ; low W/L, puts the load mirror 0.2 V below VDDA
+XMB6  vcp    vcp    VDDA VDDA sg13_lv_pmos w=1u   l=10u ng=1  ; low W/L, leaves the load mirror about 0.1 V for the output swing at 1.08 V
 XMB7  vcp    vbn    VSS  VSS  sg13_lv_nmos w=1u   l=1u  ng=1  ; 0.25 uA
 XMB3  vcn    IB_CSP VDDA VDDA sg13_lv_pmos w=0.5u l=4u  ng=1  ; 0.25 uA into the cascode stack
 XMB4  vcn    vcn    vcb  VSS  sg13_lv_nmos w=0.5u l=0.3u ng=1 ; cascode replica at the same current density
@@ -27,14 +27,14 @@ XMB9  vfol   vbn    VSS  VSS  sg13_lv_nmos w=2u   l=1u  ng=2  ; 0.5 uA shared by
 * ----------------------------------------------------------------------------
 
 XMT   tail   vbn    VSS  VSS  sg13_lv_nmos w=64u  l=1u  ng=64 ; 16 uA tail, wide for a low Vdsat
-XM1   d1     IN     tail VSS  sg13_lv_nmos w=5u   l=0.13u ng=2 ; input, short L for a high Vgs at 0.6 V common mode
-XM2   d2     VREF_IN tail VSS sg13_lv_nmos w=5u   l=0.13u ng=2 ; input, matched to XM1
+XM1   d1     IN     tail VSS  sg13_lv_nmos w=10u  l=0.13u ng=4 ; input, short L for a high Vgs at 0.6 V common mode, wide for 1/f noise
+XM2   d2     VREF_IN tail VSS sg13_lv_nmos w=10u  l=0.13u ng=4 ; input, matched to XM1
 XMC1  OUT    vcn1   d1   VSS  sg13_lv_nmos w=4u   l=0.3u ng=1  ; regulated cascode, small gate for a fast booster
 XMC2  dref   vcn    d2   VSS  sg13_lv_nmos w=8u   l=0.3u ng=2  ; cascode, matched to XMC1
 XMPC1 dref   vcp    p1   VDDA sg13_lv_pmos w=8u   l=1u  ng=2  ; load cascode, long for output resistance
 XMPC2 OUT    vcp    p2   VDDA sg13_lv_pmos w=8u   l=1u  ng=2  ; load cascode, matched to XMPC1
-XMP1  p1     dref   VDDA VDDA sg13_lv_pmos w=4u   l=2u  ng=1  ; mirror, gm below half the input gm
-XMP2  p2     dref   VDDA VDDA sg13_lv_pmos w=4u   l=2u  ng=1  ; mirror, matched to XMP1
+XMP1  p1     dref   VDDA VDDA sg13_lv_pmos w=12u  l=1.5u ng=3  ; mirror, W/L 8 for the swing at 1.08 V, long for gain and 1/f noise
+XMP2  p2     dref   VDDA VDDA sg13_lv_pmos w=12u  l=1.5u ng=3  ; mirror, matched to XMP1
 
 * bias decoupling
 XCD1  vbn    VSS  cap_cmim w=15u l=15u
@@ -72,13 +72,22 @@ XCF15 plate  OUT  cap_cmim w=1.44u l=1.44u
 XCF16 plate  OUT  cap_cmim w=1.44u l=1.44u
 
 * T-switch
-XS1   IN     RANGE   tee   VSS sg13_lv_nmos w=1u l=0.5u ng=1  ; series, small to keep IN light in high gain
-XS2   tee    RANGE   plate VSS sg13_lv_nmos w=1u l=0.5u ng=1  ; series
-XS3   tee    RANGE_B VREF_PARK VSS sg13_lv_nmos w=2u l=0.5u ng=2  ; parks the middle node
-XS4   plate  RANGE_B VREF_PARK VSS sg13_lv_nmos w=4u l=0.5u ng=4  ; wide, only 0.48 V of gate drive at 1.08 V and the 40 fF plate follows OUT otherwise
+* The switches are transmission gates. VREF_IN reaches 0.67 V at the slow
+* corner, where an NMOS alone has 0.41 V of gate drive and leaves the 40 fF
+* of the low-gain units behind the peak.
+XS1   IN     RANGE   tee   VSS  sg13_lv_nmos w=1u l=0.5u ng=1   ; series, small to keep IN light in high gain
+XS1P  IN     RANGE_B tee   VDDA sg13_lv_pmos w=4u l=0.13u ng=2  ; series, about 5 kohm at the slow corner, short for the least IN capacitance
+XS2   tee    RANGE   plate VSS  sg13_lv_nmos w=1u l=0.5u ng=1   ; series
+XS2P  tee    RANGE_B plate VDDA sg13_lv_pmos w=4u l=0.13u ng=2  ; series, matched to XS1P
+XS3   tee    RANGE_B VREF_PARK VSS  sg13_lv_nmos w=2u l=0.5u ng=2  ; parks the middle node
+XS3P  tee    RANGE   VREF_PARK VDDA sg13_lv_pmos w=2u l=0.13u ng=1 ; parks the middle node at the slow corner
+XS4   plate  RANGE_B VREF_PARK VSS  sg13_lv_nmos w=4u l=0.5u ng=4  ; wide, the 40 fF plate follows OUT otherwise
+XS4P  plate  RANGE   VREF_PARK VDDA sg13_lv_pmos w=4u l=0.13u ng=2 ; holds the plate where XS4 has little gate drive
 
 * range input load, keeps the feedback factor in low gain
-XCA   IN     cadd cap_cmim w=16u l=16u
+* XCA is trimmed so that both ranges settle alike and the gain ratio comes
+* to 4 with the PDH input as load. The ratio moves by 0.25% per 10 um2.
+XCA   IN     cadd cap_cmim w=17.8u l=17.8u
 XSA   cadd   RANGE   VSS   VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; short and narrow, its off-state noise reaches IN through XCA
 
 * ----------------------------------------------------------------------------
@@ -94,9 +103,12 @@ XMK3  kref   IB_KRUM VDDA VDDA sg13_lv_pmos w=2u l=5u ng=2   ; 25 nA into the si
 XMK5  kbn    VREF_K kref VDDA  sg13_lv_pmos w=4u l=1u ng=4   ; XT4A density, holds kref at the ktail voltage
 XMK4  kbn    kbn   VSS  VSS   sg13_lv_nmos w=0.6u l=10u ng=4 ; sink reference diode, narrow so its Vds stays above 4 kT/q when hot
 XT6B  X      kbn   VSS  VSS   sg13_lv_nmos w=0.15u l=10u ng=1 ; Ip, one finger
-XT6C  X      kbn6  VSS  VSS   sg13_lv_nmos w=0.45u l=10u ng=3 ; 3Ip more in low gain
-XSG1  kbn6   RANGE   kbn VSS  sg13_lv_nmos w=0.3u l=0.5u ng=1 ; gate pass in low gain
-XSG2  kbn6   RANGE_B VSS VSS  sg13_lv_nmos w=0.3u l=0.5u ng=1 ; gate off in high gain
+
+* XT6C is switched at its source, because kbn sits only 85 mV above VSS at
+* the fast corner. A grounded gate would still let XT6C draw about 3 nA from
+* X in high gain, which moves the baseline by 35 mV.
+XT6C  X      kbn   s6c  VSS   sg13_lv_nmos w=0.45u l=10u ng=3 ; 3Ip more in low gain
+XSG1  s6c    RANGE VSS  VSS   sg13_lv_nmos w=0.3u l=0.13u ng=1 ; source switch, short for the highest off threshold
 
 * ----------------------------------------------------------------------------
 * Krummenacher feedback
