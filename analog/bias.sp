@@ -32,11 +32,24 @@ XMC5   IB_COMP vcn     m5     VSS  sg13_lv_nmos w=2.5u  l=1u  ng=5
 * ----------------------------------------------------------------------------
 * Reference voltages
 * ----------------------------------------------------------------------------
-XMPI   VREF_IN pg      VDDA   VDDA sg13_lv_pmos w=2u    l=4u             $ 0.5 uA
-XMDI   VREF_IN VREF_IN VSS    VSS  sg13_lv_nmos w=0.15u l=9u             $ 0.60 V
+XMPI   vin_raw pg      VDDA   VDDA sg13_lv_pmos w=2u    l=4u             $ 0.5 uA
+XMDI   vin_raw vin_raw VSS    VSS  sg13_lv_nmos w=0.15u l=9u             $ 0.60 V
 XMPP   VREF_PARK pg    VDDA   VDDA sg13_lv_pmos w=2u    l=4u             $ 0.5 uA
 XMDP   VREF_PARK VREF_PARK VSS VSS sg13_lv_nmos w=0.15u l=9u             $ copy of VREF_IN
-XCI    VREF_IN VSS cap_cmim w=10u l=10u
+
+* The diode's white noise reaches the CSP output with the noise gain of the
+* input node, so VREF_IN is filtered below the Krummenacher loop bandwidth,
+* where the loop holds the output on VREF_K.
+XMFI1  vin_f1  VDDA    vin_raw VSS  sg13_lv_nmos w=0.15u l=10u            $ eight triode units, about 6 Mohm
+XMFI2  vin_f2  VDDA    vin_f1  VSS  sg13_lv_nmos w=0.15u l=10u
+XMFI3  vin_f3  VDDA    vin_f2  VSS  sg13_lv_nmos w=0.15u l=10u
+XMFI4  vin_f4  VDDA    vin_f3  VSS  sg13_lv_nmos w=0.15u l=10u
+XMFI5  vin_f5  VDDA    vin_f4  VSS  sg13_lv_nmos w=0.15u l=10u
+XMFI6  vin_f6  VDDA    vin_f5  VSS  sg13_lv_nmos w=0.15u l=10u
+XMFI7  vin_f7  VDDA    vin_f6  VSS  sg13_lv_nmos w=0.15u l=10u
+XMFI8  VREF_IN VDDA    vin_f7  VSS  sg13_lv_nmos w=0.15u l=10u
+XCI    VREF_IN VSS cap_cmim w=50u l=50u                                  $ 3.8 pF, corner near 7 kHz
+Cw_vin vin_raw VSS 2f
 XCP    VREF_PARK VSS cap_cmim w=36u l=36u                                $ 2 pF, parked plates see the CSP output edges
 
 * ----------------------------------------------------------------------------

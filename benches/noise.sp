@@ -16,16 +16,16 @@ Vdda  vdda 0 {vdd}
 Vddd  vddd 0 {vddd}
 
 * ----------------------------------------------------------------------------
-* Bias stand-in
+* Bias block
 * ----------------------------------------------------------------------------
 
-Ibcsp   ib_csp    0 1u
-Rbcsp   ib_csp    0 100meg
-Ibkrum  ib_krum   0 100n
-Rbkrum  ib_krum   0 100meg
-Vrefin  vref_in   0 dc 0.60 ac 0
-Vpark   vref_park 0 0.60
-Vrefk   vref_k    0 0.44
+* VREF_IN reaches the CSP through a zero-volt source, the input of the
+* noise analysis.
+Ibias   0 ibias 1u
+Rbias   ibias 0 100meg
+Xbias   ibias vref_in_bias vref_park vref_k vrst ib_csp ib_krum vdda vdda vdda
++       vdda 0 bias
+Vrefin  vref_in vref_in_bias dc 0 ac 0
 
 * ----------------------------------------------------------------------------
 * Range drivers

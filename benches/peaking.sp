@@ -16,16 +16,13 @@ Vdda  vdda 0 {vdd}
 Vddd  vddd 0 {vddd}
 
 * ----------------------------------------------------------------------------
-* Bias stand-in
+* Bias block
 * ----------------------------------------------------------------------------
 
-Ibcsp   ib_csp    0 1u
-Rbcsp   ib_csp    0 100meg
-Ibkrum  ib_krum   0 100n
-Rbkrum  ib_krum   0 100meg
-Vrefin  vref_in   0 0.60
-Vpark   vref_park 0 0.60
-Vrefk   vref_k    0 0.44
+Ibias   0 ibias 1u
+Rbias   ibias 0 100meg
+Xbias   ibias vref_in vref_park vref_k vrst ib_csp ib_krum vdda vdda vdda
++       vdda 0 bias
 
 * ----------------------------------------------------------------------------
 * Range drivers

@@ -61,10 +61,12 @@ def post_recovery(folder):
     for name in ("high", "low"):
         table = read_table(folder / f"recovery_{name}.txt")
         time, out = table["time"], table["out"]
-        baseline = recovery.value_at(time, out, HIT_TIME - 5e-9)
-        residual = recovery.residual_lsb(time, out, HIT_TIME + RECOVERY_DELAY, baseline)
+        base = read_table(folder / f"recovery_{name}_base.txt")
+        instant = HIT_TIME + RECOVERY_DELAY
+        baseline = recovery.value_at(base["time"], base["out"], instant)
+        residual = recovery.residual_lsb(time, out, instant, baseline)
         crossings = recovery.rearm_crossings(time, out, HIT_TIME + REARM_DELAY)
-        print(f"{name} gain: baseline {baseline:.4f} V")
+        print(f"{name} gain: baseline {baseline:.4f} V at {instant * 1e6:.2f} us without charge")
         print(f"residual_lsb = {residual:.3f}")
         print(f"rearm_crossings = {crossings}")
 
