@@ -179,3 +179,31 @@ Halving the bias branches with 4 um long devices against 2 um units gave
 currents about 22 % low and held values 18 mV short. The bias uses unit
 devices only, and the tail went from four units to three to stay within
 10 uA.
+
+5. Bias
+=======
+
+5.1 Reference noise on the CSP input
+------------------------------------
+
+The noise, leakage and peaking testbenches first fed the CSP from ideal
+references. With the bias block in their place, the ENC estimate rose
+from 128 to 292 e- rms at the typical corner, and with VREF_IN alone made
+ideal again it fell back to 128 e-. The white noise of the VREF_IN diode
+reaches the CSP output with the noise gain of the input node. VREF_IN now
+passes through eight long triode devices in series, about 6 Mohm, onto
+3.8 pF, a corner near 7 kHz, below the Krummenacher loop bandwidth where
+the loop holds the output on VREF_K. The estimate is 128, 125 and 147 e-
+rms at typical, slow and fast (schematic, noise testbench). A first
+filter with one triode device and a 60 kHz corner gave 149 e- at fast.
+
+5.2 Recovery figure taken against a disturbed baseline
+------------------------------------------------------
+
+The recovery testbench took its baseline 5 ns before the hit, while the
+CSP output still carried the kicks of the hold and ramp resets at 20 and
+60 ns, between -10 and +9 mV. The residual read 2.0 to 2.6 LSB although
+the output 8 us after the hit was the same in every case. Each range now
+runs a second time without charge, and the residual is taken against
+that run at the same instant. At the slow corner the residual is 0.3 to
+1.3 LSB.
