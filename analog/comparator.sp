@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* comparator.sp  two-stage preamplifier, StrongARM latch, NAND latch
+* comparator.sp  folded-cascode preamplifier, StrongARM latch, NAND latch
 * ----------------------------------------------------------------------------
 
 .subckt comparator INP INN CLK OUT IB_COMP VDDA VSS
@@ -7,37 +7,55 @@
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-XMPD   IB_COMP IB_COMP VDDA  VDDA sg13_lv_pmos w=1u    l=8u     $ takes IB_COMP, 0.25 uA
-XMPB   nbias   IB_COMP VDDA  VDDA sg13_lv_pmos w=1u    l=8u     $ 0.25 uA to the tail diode
-XMNB   nbias   nbias   VSS   VSS  sg13_lv_nmos w=2u    l=8u     $ long, so the tail current ignores the common mode
-XMT1   tail    nbias   VSS   VSS  sg13_lv_nmos w=3u    l=8u     $ first-stage tail, 4 x 0.375 uA
-XMT2   tail    nbias   VSS   VSS  sg13_lv_nmos w=3u    l=8u
-XMT3   tail    nbias   VSS   VSS  sg13_lv_nmos w=3u    l=8u
-XMT4   tail    nbias   VSS   VSS  sg13_lv_nmos w=3u    l=8u
-XMT5   tail2   nbias   VSS   VSS  sg13_lv_nmos w=4u    l=8u     $ second-stage tail, 2 x 0.5 uA
-XMT6   tail2   nbias   VSS   VSS  sg13_lv_nmos w=4u    l=8u
+XMPD   IB_COMP IB_COMP VDDA  VDDA sg13_lv_pmos w=1u    l=8u     $ takes IB_COMP, 0.25 uA unit
+XMPB   nbias   IB_COMP VDDA  VDDA sg13_lv_pmos w=0.5u  l=8u     $ half unit, only sets a gate voltage
+XMNB   nbias   nbias   VSS   VSS  sg13_lv_nmos w=1u    l=8u     $ long, so the tails ignore the common mode
+XMPV   vcp     vcp     VDDA  VDDA sg13_lv_pmos w=0.25u l=4u     $ narrow, sets vcp so the folding nodes sit 0.15 V below VDDA
+XMNV   vcp     nbias   VSS   VSS  sg13_lv_nmos w=1u    l=8u     $ half unit for the cascode bias
+XMT1   tail    nbias   VSS   VSS  sg13_lv_nmos w=2u    l=8u     $ first-stage tail, 3 x 0.25 uA
+XMT2   tail    nbias   VSS   VSS  sg13_lv_nmos w=2u    l=8u
+XMT3   tail    nbias   VSS   VSS  sg13_lv_nmos w=2u    l=8u
+XMT5   tail2   nbias   VSS   VSS  sg13_lv_nmos w=2u    l=8u     $ second-stage tail, 2 x 0.25 uA
+XMT6   tail2   nbias   VSS   VSS  sg13_lv_nmos w=2u    l=8u
 
 * ----------------------------------------------------------------------------
 * First stage
 * ----------------------------------------------------------------------------
-XMI1   d1      INP     tail  VSS  sg13_lv_nmos w=18u   l=10u    $ 180 um2 each, 0.41 mV pair offset
-XMI2   d2      INN     tail  VSS  sg13_lv_nmos w=18u   l=10u
-XMC1   o1n     VDDA    d1    VSS  sg13_lv_nmos w=6u    l=2u     $ wide for a low Vgs, long for isolation
-XMC2   o1p     VDDA    d2    VSS  sg13_lv_nmos w=6u    l=2u
-XML1   o1n     IB_COMP VDDA  VDDA sg13_lv_pmos w=2.5u  l=10u    $ 0.5 uA of the 0.75 uA branch
-XML2   o1p     IB_COMP VDDA  VDDA sg13_lv_pmos w=2.5u  l=10u
-XMR1   o1n     VSS     VDDA  VDDA sg13_lv_pmos w=0.15u l=5u     $ triode load, a 0.13 V drop leaves the cascode room at 1.08 V
-XMR2   o1p     VSS     VDDA  VDDA sg13_lv_pmos w=0.15u l=5u
+* Each folding node gets more current than the whole tail, so the input
+* drains stay near VDDA for any input difference and the pair never leaves
+* saturation. A pair in triode draws gate charge and tunnelling current from
+* HOLD and RAMP, which are both floating.
+* The pair sets most of the offset, about 2 mV rms at 8 um2. The 0.5 mV
+* budget needs about 180 um2 a device, whose gate current and charge HOLD
+* cannot carry; the offset row stays open for an auto-zeroed preamplifier.
+XMI1   f1      INP     tail  VSS  sg13_lv_nmos w=4u    l=2u     $ 8 um2, gate load on RAMP stays near 2% of Cramp
+XMI2   f2      INN     tail  VSS  sg13_lv_nmos w=4u    l=2u
+XMF1   f1      IB_COMP VDDA  VDDA sg13_lv_pmos w=1u    l=8u     $ folding source, 4 x 0.25 uA, above the 0.75 uA tail
+XMF2   f1      IB_COMP VDDA  VDDA sg13_lv_pmos w=1u    l=8u
+XMF3   f1      IB_COMP VDDA  VDDA sg13_lv_pmos w=1u    l=8u
+XMF4   f1      IB_COMP VDDA  VDDA sg13_lv_pmos w=1u    l=8u
+XMF5   f2      IB_COMP VDDA  VDDA sg13_lv_pmos w=1u    l=8u
+XMF6   f2      IB_COMP VDDA  VDDA sg13_lv_pmos w=1u    l=8u
+XMF7   f2      IB_COMP VDDA  VDDA sg13_lv_pmos w=1u    l=8u
+XMF8   f2      IB_COMP VDDA  VDDA sg13_lv_pmos w=1u    l=8u
+XMC1   o1n     vcp     f1    VDDA sg13_lv_pmos w=2u    l=0.5u   $ wide for a low Vsg, keeps the latch kick off the input drains
+XMC2   o1p     vcp     f2    VDDA sg13_lv_pmos w=2u    l=0.5u
+XMLA1  o1n     o1n     lo1n  VSS  sg13_lv_nmos w=0.4u  l=10u    $ 0.4u/20u diode in strong inversion, gm below the pair's
+XMLB1  lo1n    o1n     VSS   VSS  sg13_lv_nmos w=0.4u  l=10u
+XMLA2  o1p     o1p     lo1p  VSS  sg13_lv_nmos w=0.4u  l=10u
+XMLB2  lo1p    o1p     VSS   VSS  sg13_lv_nmos w=0.4u  l=10u
+
+* The PDH loop is compensated for about 0.9 pF of comparator load on HOLD.
+* The capacitor provides it without gate current and without loading RAMP.
+XCH    INP     VSS     cap_cmim w=23u l=23u                     $ 0.8 pF on HOLD only
 
 * ----------------------------------------------------------------------------
 * Second stage
 * ----------------------------------------------------------------------------
-* The second stage takes the latch kick, so the first stage and its inputs
-* see only its small gate-drain capacitance.
-XMJ1   pren    o1p     tail2 VSS  sg13_lv_nmos w=2u    l=3u     $ 6 um2, narrow to keep the first-stage load small
+XMJ1   pren    o1p     tail2 VSS  sg13_lv_nmos w=2u    l=3u     $ 6 um2, small load on the first stage
 XMJ2   prep    o1n     tail2 VSS  sg13_lv_nmos w=2u    l=3u
-XMRJ1  pren    VSS     VDDA  VDDA sg13_lv_pmos w=0.15u l=2.5u   $ triode load, gain near 2.5 for a fast second pole
-XMRJ2  prep    VSS     VDDA  VDDA sg13_lv_pmos w=0.15u l=2.5u
+XMRJ1  pren    VSS     VDDA  VDDA sg13_lv_pmos w=0.15u l=8u     $ triode load, gain 3 to 5 with about 0.2 V drop
+XMRJ2  prep    VSS     VDDA  VDDA sg13_lv_pmos w=0.15u l=8u
 XCK1   prep    VSS     cap_cmim w=2u l=2u                       $ 6 fF limits the kick swing
 XCK2   pren    VSS     cap_cmim w=2u l=2u
 
@@ -94,8 +112,8 @@ XMO4   qdum    q       VSS   VSS  sg13_lv_nmos w=0.5u  l=0.13u
 * ----------------------------------------------------------------------------
 Cw_tail  tail  VSS 2f
 Cw_tail2 tail2 VSS 1f
-Cw_d1    d1    VSS 1f
-Cw_d2    d2    VSS 1f
+Cw_f1    f1    VSS 1f
+Cw_f2    f2    VSS 1f
 Cw_o1n   o1n   VSS 2f
 Cw_o1p   o1p   VSS 2f
 Cw_pren  pren  VSS 2f

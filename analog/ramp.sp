@@ -31,14 +31,23 @@ XMD2  DMID   DMID      VSS  VSS  sg13_lv_nmos w=0.3u l=4u  ng=1    $ second diod
 * ----------------------------------------------------------------------------
 * Ramp capacitor and sample switch
 * ----------------------------------------------------------------------------
-XCR   RAMP   VSS     cap_cmim w=18.4u l=18.4u                        $ Cramp, about 0.49 pF
-XMS   RAMP   RAMP_RST HOLD VSS sg13_lv_nmos w=1u l=0.13u ng=1    $ small for low charge injection onto RAMP
+XCR   RAMP       VSS        cap_cmim w=18.4u l=18.4u                  $ Cramp, about 0.49 pF
+XMS   RAMP       RAMP_RST   HOLD VSS  sg13_lv_nmos w=2u   l=0.13u ng=1  $ RAMP within a fraction of an LSB of HOLD after four cycles at the slow corner
+
+* When the switch opens, about half of its channel charge leaves on each
+* side. Each side therefore has a dummy of half the switch width, turned on by
+* a local inverter just after the switch turns off.
+XMDR  RAMP       RAMP_RST_B RAMP VSS  sg13_lv_nmos w=1u   l=0.13u ng=1  $ half of XMS
+XMDH  HOLD       RAMP_RST_B HOLD VSS  sg13_lv_nmos w=1u   l=0.13u ng=1  $ half of XMS
+XMIP  RAMP_RST_B RAMP_RST   VDDA VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1  $ minimum inverter, drives two dummy gates
+XMIN  RAMP_RST_B RAMP_RST   VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * ----------------------------------------------------------------------------
 * Wire load estimates
 * ----------------------------------------------------------------------------
-Cw_ocas  OCAS  VSS 2f
-Cw_ramp  RAMP  VSS 5f
-Cw_dummy DUMMY VSS 2f
+Cw_ocas  OCAS       VSS 2f
+Cw_ramp  RAMP       VSS 5f
+Cw_dummy DUMMY      VSS 2f
+Cw_reset RAMP_RST_B VSS 1f
 
 .ends ramp

@@ -88,10 +88,10 @@ CL3     out3 0 5f
 CL4     out4 0 5f
 
 * ----------------------------------------------------------------------------
-* Offset case, INP swept 5 mV up and back across INN
+* Offset case, INP swept 50 mV up and back across INN
 * ----------------------------------------------------------------------------
 * The mean of the up and down crossings cancels the preamplifier lag.
-VP5     inp5s  0  pwl(0 {cmlow - 2.5m} 20n {cmlow - 2.5m} 620n {cmlow + 2.5m} 1220n {cmlow - 2.5m})
+VP5     inp5s  0  pwl(0 {cmlow - 25m} 20n {cmlow - 25m} 620n {cmlow + 25m} 1220n {cmlow - 25m})
 VN5     inn5s  0  {cmlow}
 RP5     inp5s inp5  10k
 RN5     inn5s inn5  10k
@@ -179,7 +179,7 @@ if crossed gt 0
   echo "diag offset_down_mv: $&os_down"
   let offset_mv = (os_up + os_down) / 2
 else
-  echo "diag offset: OUT did not cross inside the 5 mV sweep"
+  echo "diag offset: OUT did not cross inside the 50 mV sweep"
 end
 echo "offset_mv = $&offset_mv"
 

@@ -18,10 +18,14 @@ Rbias IBIAS 0 100meg
 
 Vrange   RANGE_SRC 0 pwl(0 {powered*range_level*vddd} {ramp_time} {range_level*vddd})
 Rrange   RANGE_SRC RANGE_L 1k
-Rhrst    HOLD_RST_L 0 1k
+* The logic holds HOLD_RST and RAMP_RST while it is in reset, so HOLD and
+* RAMP sit at the reset level rather than floating.
+Vhrst    HRST_SRC 0 pwl(0 {powered*vddd} {ramp_time} {vddd})
+Rhrst    HRST_SRC HOLD_RST_L 1k
 Vhoff    HOFF_SRC 0 pwl(0 {powered*vddd} {ramp_time} {vddd})
 Rhoff    HOFF_SRC HOLD_OFF_B_L 1k
-Rrrst    RAMP_RST_L 0 1k
+Vrrst    RRST_SRC 0 pwl(0 {powered*vddd} {ramp_time} {vddd})
+Rrrst    RRST_SRC RAMP_RST_L 1k
 Rren     RAMP_EN_L 0 1k
 Rclk     CLK_BUF 0 1k
 

@@ -207,3 +207,74 @@ the output 8 us after the hit was the same in every case. Each range now
 runs a second time without charge, and the residual is taken against
 that run at the same instant. At the slow corner the residual is 0.3 to
 1.3 LSB.
+
+6. Comparator
+=============
+
+Figures in this section come from schematic runs of the pdh and
+comparator testbenches, at the typical corner unless a note names another.
+
+6.1 Input pair driven into triode by a held peak
+------------------------------------------------
+
+The first comparator had an 18 um by 10 um input pair, sized for 0.41 mV
+of pair offset, under an NMOS cascode and triode PMOS loads. With HOLD
+0.3 V above RAMP the whole tail current flowed in one branch, its
+first-stage node fell until the input device left saturation, and the
+gate of that device drew charge and tunnelling current from HOLD: 1.4 nA
+at typical and 2.6 nA at fast, against 0.27 nA that the HOLD droop budget
+allows. With this comparator on HOLD the pdh testbench gave an idle
+margin of -6.6, -19 and -2.9 LSB and a droop of 68, 54 and 67 LSB at
+typical, slow and fast. The first stage is now folded: each folding node
+carries 1 uA against a 0.75 uA tail, so the input drains stay near VDDA
+for any input difference, and the pair is 4 um by 2 um. A 0.8 pF MIM
+capacitor on INP gives HOLD the load that the PDH compensation was sized
+for, without gate current. The pdh testbench now gives an idle margin of
+5.1, 4.7 and 3.2 LSB and a droop of 0.43, 0.45 and 0.43 LSB at typical,
+slow and fast.
+
+6.2 Cross-coupled loads that slowed the decision
+------------------------------------------------
+
+Cross-coupled devices at half the width of the diode loads, added for
+first-stage gain, made the preamplifier slow to recover. After a large
+input of the other sign the decision at 1 mV overdrive took 221 ns, and
+the two crossings of the offset sweep lay 3.3 mV either side of the
+middle. Without them the decision takes 1.1 ns and the crossings lie
+1.3 mV either side.
+
+6.3 Offset against gate current on HOLD
+---------------------------------------
+
+With the 8 um2 pair the offset over eight fixed-seed mismatch samples of
+the comparator testbench is 3.4 mV rms, against 0.5 mV. One sample, at
+6.3 mV, did not cross inside the first 15 mV sweep of the testbench,
+which now sweeps 50 mV. An 8 um by 4 um pair with 0.8 um by 40 um diode loads roughly
+halved the offset but made the decision after a large input of the other
+sign take 21 ns, against 3 ns, and was not kept. The pair area that gives
+0.5 mV, about 180 um2 a device at the kit's 3.9 mV um, is what loaded HOLD
+in note 6.1, so the offset row stays open in the pending list until the
+preamplifier offset is stored and cancelled during ZERO.
+
+6.4 Start-up operating point with HOLD floating
+-----------------------------------------------
+
+With the folded first stage the start-up testbench found no operating
+point at the slow corner: it left HOLD_RST and RAMP_RST low, so HOLD and
+RAMP floated and the solver placed HOLD near 1.17 V, beyond the input
+range of the pair. The logic holds both resets while it is in reset, and
+the testbench now does the same; it settles in 36 to 48 us at slow.
+
+7. Ramp
+=======
+
+7.1 Sample switch too small at the slow corner
+----------------------------------------------
+
+The 1 um NMOS switch that samples HOLD onto RAMP injected 1.2 to 2.6 mV
+when it opened and, at the slow corner, left RAMP 3.9 to 12 LSB below
+HOLD after the RAMP_RST window. The switch is now 2 um wide, with a dummy
+of half its width on each side, turned on by a local inverter as the
+switch turns off. With it the pdh testbench gives the idle margins of
+note 6.1, and the ramp testbench a hold drift of 0.006 LSB at typical and
+0.085 LSB at fast.

@@ -54,11 +54,14 @@ The table lists every case with the run that covers it.
        gives 0.3 to 0.7 MHz of false hits.
      - function fails in silicon, no row sees it
      - The threshold is auto-zeroed by sampling HOLD onto RAMP and running
-       3 ramp steps (a logic parameter). The comparator preamplifier is
-       sized for 0.5 mV rms.
+       3 ramp steps (a logic parameter). The comparator offset is not
+       yet within 0.5 mV rms: a pair large enough for it draws more gate
+       current from HOLD than the droop budget allows, so the
+       preamplifier offset is to be stored and cancelled in ZERO.
      - comparator bench offset over 8 mismatch samples
-       (comparator_offset row). The channel mismatch run and the model's
-       noise-hit rate are not built yet (pending).
+       (comparator_offset row, 3.4 mV rms at typical on the schematic,
+       open in the pending list). The channel mismatch run and the
+       model's noise-hit rate are not built yet (pending).
    * - 4
      - The ramp source is never switched off, so in reset its 70 nA flows
        into the threshold node and shifts it by 2.6 to 31 mV.
