@@ -18,6 +18,10 @@
 * When the output turns off, HOLD still rises by about n*kT/q * C(G1)/Cc, so
 * G1 carries as little capacitance as possible. That step is the same for
 * the baseline settle and for a hit, and the auto-zero removes it.
+*
+* Open: after a hold reset HOLD re-acquires a static input at full slew and
+* ends about 12 mV above it at the typical corner, which the auto-zero does
+* not remove for hits smaller than that (design notes, peak detector).
 .subckt pdh_core IN HOLD FB HOLD_RST HOLD_OFF_B VRST IB_PDH VDDA VSS
 
 * ----------------------------------------------------------------------------
@@ -34,8 +38,8 @@ XMT3  TAIL   NBIAS  VSS   VSS  sg13_lv_nmos w=2u   l=2u   ng=1
 * ----------------------------------------------------------------------------
 * First stage
 * ----------------------------------------------------------------------------
-XM1   G1     IN     TAIL  VSS  sg13_lv_nmos w=8u   l=1u   ng=1  $ wide, leaves the tail 0.2 V at a 0.44 V input
-XM2   D2     FB     TAIL  VSS  sg13_lv_nmos w=8u   l=1u   ng=1  $ same as XM1
+XM1   G1     IN     TAIL  VSS  sg13_lv_nmos w=4u   l=0.5u ng=1  $ short: the W/L of 8u/1u at a quarter of the gate charge kicked onto the CSP output
+XM2   D2     FB     TAIL  VSS  sg13_lv_nmos w=4u   l=0.5u ng=1  $ same as XM1
 XM3   D2     D2     VDDA  VDDA sg13_lv_pmos w=3u   l=0.5u ng=1  $ small mirror, keeps D2 fast and G1 light
 XM4   G1     D2     VDDA  VDDA sg13_lv_pmos w=3u   l=0.5u ng=1  $ same as XM3
 

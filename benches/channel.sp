@@ -64,6 +64,11 @@ Xchannel IN RANGE IBIAS CLK RST_N
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 VALID BUSY
 + VDDA VDDD 0 channel
 
+* Before the logic has evaluated, its outputs are low and HOLD and RAMP
+* float. The operating point holds both at the baseline, and the transient
+* releases them at once; the logic starts in reset, which resets both.
+.ic v(xchannel.hold)=0.44 v(xchannel.ramp)=0.44
+
 Cl0 CODE0 0 10f
 Cl1 CODE1 0 10f
 Cl2 CODE2 0 10f

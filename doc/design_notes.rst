@@ -180,6 +180,39 @@ currents about 22 % low and held values 18 mV short. The bias uses unit
 devices only, and the tail went from four units to three to stay within
 10 uA.
 
+4.7 Reset kick onto the CSP output
+----------------------------------
+
+Every idle hold reset pulls HOLD about 110 mV below the input, so the
+8 um by 1 um input device of the PDH took the whole tail current and
+kicked its gate charge onto the CSP output: 15 mV down and 8 mV up again
+in the whole-channel run at typical. The PDH then held the top of that
+bounce, and the held voltage of 500 and 1000 e- in the linearity_high
+testbench differed by 0.2 mV instead of 6 mV, for an INL of 1.80 % FS.
+The input pair is now 4 um by 0.5 um, the same W/L at a quarter of the
+gate area: the kick is 9 mV down and 4 mV up in the linearity_high
+testbench without charge, the INL 0.90 % FS, and the
+PDH phase margin 61.6 degrees (schematic, typical).
+
+4.8 Re-acquisition overshoot after a hold reset (open)
+------------------------------------------------------
+
+After an idle hold reset the PDH charges HOLD back at full slew, its
+output gate G1 at 0.63 V, and it takes about 80 ns for G1 to climb back
+to 1.0 V, where the PMOS devices on G1 run out of headroom and the output
+device still conducts a few nA. HOLD ends 12.5 mV above a static input
+at the typical corner, in a scratch copy of the pdh testbench, and a
+following hit of 6 mV raises HOLD by 1.3 mV only, against 0.9 mV with no
+hit. The threshold is zeroed on that level, so hits below about 12 mV
+(the 0.5 ke- hit in high gain) are lost. A reset level of 0.40 V instead
+of 0.31 V left 12.2 mV; a 0.25 or 0.5 uA extra pull-up on G1 brought the
+static level to 4.9 and -1.6 mV but left G1 at the rail, so that a 6 mV
+hit raised HOLD by 1.2 and 1.1 mV; a switched bleed of HOLD and a longer
+output device did not help either. None of these was kept. The fix
+needs a re-acquisition that does not overshoot, such as a limited charge
+current while HOLD returns from a reset, and a G1 swing that turns the
+output device fully off; the channel rows stay open until then.
+
 5. Bias
 =======
 
@@ -246,17 +279,40 @@ middle. Without them the decision takes 1.1 ns and the crossings lie
 6.3 Offset against gate current on HOLD
 ---------------------------------------
 
-With the 8 um2 pair the offset over eight fixed-seed mismatch samples of
-the comparator testbench is 3.4 mV rms, against 0.5 mV. One sample, at
-6.3 mV, did not cross inside the first 15 mV sweep of the testbench,
-which now sweeps 50 mV. An 8 um by 4 um pair with 0.8 um by 40 um diode loads roughly
-halved the offset but made the decision after a large input of the other
-sign take 21 ns, against 3 ns, and was not kept. The pair area that gives
-0.5 mV, about 180 um2 a device at the kit's 3.9 mV um, is what loaded HOLD
-in note 6.1, so the offset row stays open in the pending list until the
-preamplifier offset is stored and cancelled during ZERO.
+With the 8 um2 pair and 0.4 um by 20 um diode loads the offset over eight
+fixed-seed mismatch samples of the comparator testbench was 3.4 mV rms,
+against 0.5 mV. One sample, at 6.3 mV, did not cross inside the first
+15 mV sweep of the testbench, which now sweeps 50 mV. An 8 um by 4 um
+pair with 0.8 um by 40 um diode loads roughly halved the offset but made
+the decision after a large input of the other sign take 21 ns, against
+3 ns, and was not kept. The pair area that gives 0.5 mV, about 180 um2 a
+device at the kit's 3.9 mV um, is what loaded HOLD in note 6.1, so the
+offset row stays open in the pending list until the preamplifier offset
+is stored and cancelled during ZERO.
 
-6.4 Start-up operating point with HOLD floating
+6.4 Preamplifier too slow for the idle hold resets (open)
+---------------------------------------------------------
+
+In the first whole-channel run with the folded comparator at the typical
+corner, 55.6 % of the hits converted. The 0.5 ke- hit in high gain and
+the 2 ke- hits missed, and hits that converted came 3 to 4 cycles after
+HOLD crossed RAMP. The 20 um long diode loads and the 3 um long second
+stage put about 200 fF on each first-stage node against a few uS, a time
+constant near 50 ns, while an idle hold reset pulls HOLD 110 mV below
+RAMP every 80 ns. In a scratch deck at the typical corner, OUT rose
+106 ns after HOLD came back 3 mV above RAMP from a reset, and 56 ns after
+a step from 5 mV below to 3 mV above. With 4 um diode loads, a 1 um long
+second stage and a 2 um long triode load it rose 27 and 16 ns after, but
+the offset over eight samples grew to 9.2 to 11.7 mV rms at typical, and
+ngspice stopped with a time step too small in the whole-channel run at
+32.6 us (typical), 14.8 us (slow) and 2.9 us (fast), in the comparator
+testbench at fast and in one ratio mismatch sample. Without the 6 fF
+capacitors on the second stage the channel run stopped at 3.95 us. That
+preamplifier was not kept; the comparator is the slow one above, and a
+preamplifier that settles within two cycles with a low offset is still
+to be designed, most likely with its offset stored in ZERO.
+
+6.5 Start-up operating point with HOLD floating
 -----------------------------------------------
 
 With the folded first stage the start-up testbench found no operating
