@@ -211,7 +211,10 @@ hit raised HOLD by 1.2 and 1.1 mV; a switched bleed of HOLD and a longer
 output device did not help either. None of these was kept. The fix
 needs a re-acquisition that does not overshoot, such as a limited charge
 current while HOLD returns from a reset, and a G1 swing that turns the
-output device fully off; the channel rows stay open until then.
+output device fully off; the channel rows stay open until then. With the
+smaller input pair of note 4.7 and the comparator of note 6.1, the
+whole-channel run at typical converts 66.7 % of the hits that must
+convert: the 0.5 and 2 ke- hits in high gain are lost.
 
 5. Bias
 =======
