@@ -25,7 +25,7 @@ XMT6   tail2   nbias   VSS   VSS  sg13_lv_nmos w=2u    l=8u
 * drains stay near VDDA for any input difference and the pair never leaves
 * saturation. A pair in triode draws gate charge and tunnelling current from
 * HOLD and RAMP, which are both floating.
-* The pair sets most of the offset, about 2 mV rms at 8 um2. The 0.5 mV
+* The pair gives about 2 mV rms of the 3.4 mV offset at 8 um2. The 0.5 mV
 * budget needs about 180 um2 a device, whose gate current and charge HOLD
 * cannot carry; the offset row stays open for an auto-zeroed preamplifier.
 XMI1   f1      INP     tail  VSS  sg13_lv_nmos w=4u    l=2u     $ 8 um2, gate load on RAMP stays near 2% of Cramp

@@ -265,9 +265,11 @@ typical, slow and fast. The first stage is now folded: each folding node
 carries 1 uA against a 0.75 uA tail, so the input drains stay near VDDA
 for any input difference, and the pair is 4 um by 2 um. A 0.8 pF MIM
 capacitor on INP gives HOLD the load that the PDH compensation was sized
-for, without gate current. The pdh testbench now gives an idle margin of
-5.1, 4.7 and 3.2 LSB and a droop of 0.43, 0.45 and 0.43 LSB at typical,
-slow and fast.
+for, without gate current. With the PDH input pair of that time the pdh
+testbench gave an idle margin of 5.1, 4.7 and 3.2 LSB and a droop of
+0.43, 0.45 and 0.43 LSB at typical, slow and fast; with the smaller pair
+of note 4.7 the sign-off run in CI gives 4.3, 3.5 and 2.6 LSB and 0.66,
+0.68 and 0.66 LSB (schematic).
 
 6.2 Cross-coupled loads that slowed the decision
 ------------------------------------------------
@@ -322,7 +324,8 @@ With the folded first stage the start-up testbench found no operating
 point at the slow corner: it left HOLD_RST and RAMP_RST low, so HOLD and
 RAMP floated and the solver placed HOLD near 1.17 V, beyond the input
 range of the pair. The logic holds both resets while it is in reset, and
-the testbench now does the same; it settles in 36 to 48 us at slow.
+the testbench now does the same; it settles in 35.6 to 48.2 us at slow
+in the sign-off run in CI (schematic).
 
 7. Ramp
 =======
