@@ -326,6 +326,10 @@ RAMP floated and the solver placed HOLD near 1.17 V, beyond the input
 range of the pair. The logic holds both resets while it is in reset, and
 the testbench now does the same; it settles in 35.6 to 48.2 us at slow
 in the sign-off run in CI (schematic).
+The whole-channel testbench met the same failure at slow, where the
+logic outputs are still low when the operating point is solved; a
+nodeset on HOLD and RAMP did not help, and an initial condition of
+0.44 V on both, released when the transient starts, does.
 
 7. Ramp
 =======
