@@ -2,7 +2,7 @@
 * bias.sp  bias current mirrors and reference voltages
 * ----------------------------------------------------------------------------
 
-.subckt bias IBIAS VREF_IN VREF_PARK VREF_K VRST IB_CSP IB_KRUM IB_PDH IB_RAMP IB_COMP VDDA VSS
+.subckt bias IBIAS VREF_IN VREF_PARK VREF_K IB_CSP IB_KRUM IB_PDH IB_RAMP IB_COMP VDDA VSS
 
 * ----------------------------------------------------------------------------
 * Master and cascode bias
@@ -65,29 +65,10 @@ XRKB   VREF_K  VSS     VSS  rhigh w=0.5u l=231.5u                          $ 0.7
 XCK    VREF_K  VSS cap_cmim w=10u l=10u                                  $ 0.15 pF against gate coupling
 
 * ----------------------------------------------------------------------------
-* Reset level
-* ----------------------------------------------------------------------------
-* A flipped voltage follower holds VRST. XMF2 sinks the reset charge with its
-* gate free to rise to VDDA, and the replica stack sets VRST at the level of
-* the XMR0 diode. A plain diode would not return within three cycles after
-* 1 pF is dumped from 0.86 V, and it would drift up by tens of mV under the
-* average current of the idle resets.
-XMPR   vb      pg      VDDA   VDDA sg13_lv_pmos w=1u    l=4u             $ replica 0.25 uA
-XMR1   vb      vb      vr0    VSS  sg13_lv_nmos w=4u    l=1u             $ replica of XMF1 at half its current
-XMR0   vr0     vr0     VSS    VSS  sg13_lv_nmos w=0.25u l=1u             $ sets 0.30 V
-XMPF   fa      pg      VDDA   VDDA sg13_lv_pmos w=2u    l=4u             $ follower current 0.5 uA
-XMF1   fa      vb      VRST   VSS  sg13_lv_nmos w=8u    l=1u             $ wide for a low gate-source voltage
-XMF2   VRST    fa      VSS    VSS  sg13_lv_nmos w=0.3u  l=0.13u          $ short shunt, high threshold keeps fa above VRST yet sinks tens of uA
-XCR1   VRST    VSS cap_cmim w=50u l=50u                                  $ 3.8 pF, with XCR2 holds a 1 pF reset step below 80 mV
-XCR2   VRST    VSS cap_cmim w=50u l=50u
-
-* ----------------------------------------------------------------------------
 * Wire load estimates
 * ----------------------------------------------------------------------------
 Cw_vcn   vcn   VSS 2f
 Cw_pg    pg    VSS 2f
 Cw_ibias IBIAS VSS 5f
-Cw_fa    fa    VSS 2f
-Cw_vb    vb    VSS 2f
 
 .ends bias

@@ -1,6 +1,6 @@
-bias testbench: branch currents, references, start-up and reset load
+bias testbench: branch currents, references and start-up
 * ----------------------------------------------------------------------------
-* bias.sp  bias block currents, references, start-up, reset
+* bias.sp  bias block currents, references and start-up
 * ----------------------------------------------------------------------------
 
 * ----------------------------------------------------------------------------
@@ -12,7 +12,7 @@ VDDD    vddd  0  pwl(0 0 10u {vddd})
 IBIAS   0  ibias  pwl(0 0 10u 1u)
 RBIAS   ibias  0  100Meg
 
-X1  ibias vref_in vref_park vref_k vrst ib_csp ib_krum ib_pdh ib_ramp ib_comp vddb 0 bias
+X1  ibias vref_in vref_park vref_k ib_csp ib_krum ib_pdh ib_ramp ib_comp vddb 0 bias
 
 * ----------------------------------------------------------------------------
 * Branch loads, diode-connected PMOS as in the blocks
@@ -37,23 +37,9 @@ VCSP    csp_out 0 pwl(0 0 10u 0.44 30u 0.44 30.01u 0.80 40u 0.80)
 CLK     vref_k   0  5f
 CLIN    vref_in  0  50f
 
-* ----------------------------------------------------------------------------
-* Reset load on VRST
-* ----------------------------------------------------------------------------
-* 1 pF is charged to 0.86 V through a PMOS and then dumped onto VRST through
-* an NMOS switch for one 10 ns cycle.
-VHI     vhi  0  0.86
-VCHG    chg0 0  pwl(0 0 10u {vddd} 29.9u {vddd} 29.9002u 0 30.4u 0 30.4002u {vddd})
-XBCHG   chg  chg0 vddd 0 sg13g2_buf_1
-XSCHG   hc   chg  vhi  vddd sg13_lv_pmos w=2u l=0.13u
-VRS0    rst0 0  pwl(0 0 30.5u 0 30.5002u {vddd} 30.51u {vddd} 30.5102u 0)
-XBRST   rst  rst0 vddd 0 sg13g2_buf_1
-XSRST   hc   rst  vrst 0    sg13_lv_nmos w=2u l=0.13u
-CHC     hc   0  1p
-
 .options method=gear reltol=1e-4
-.save v(vref_in) v(vref_park) v(vref_k) v(vrst) v(hc) i(VMCSP) i(VMKRUM) i(VMPDH) i(VMRAMP) i(VMCOMP) i(VBIAS)
-+     v(ib_csp) v(x1.vcn) v(x1.fa)
+.save v(vref_in) v(vref_park) v(vref_k) i(VMCSP) i(VMKRUM) i(VMPDH) i(VMRAMP) i(VMCOMP) i(VBIAS)
++     v(ib_csp) v(x1.vcn)
 
 * ----------------------------------------------------------------------------
 * Diagnostics
@@ -78,7 +64,6 @@ let idd_ua    = -mean(i(VBIAS) * at_end) * scale * 1e6
 let v_k    = mean(v(vref_k)    * at_end) * scale
 let v_in   = mean(v(vref_in)   * at_end) * scale
 let v_park = mean(v(vref_park) * at_end) * scale
-let v_rst  = mean(v(vrst)      * at_end) * scale
 echo "diag i_csp_ua: $&i_csp_ua"
 echo "diag i_krum_na: $&i_krum_na"
 echo "diag i_pdh_ua: $&i_pdh_ua"
@@ -88,7 +73,6 @@ echo "diag idd_ua: $&idd_ua"
 echo "vref_k_v = $&v_k"
 echo "diag vref_in_v: $&v_in"
 echo "diag vref_park_v: $&v_park"
-echo "diag vrst_v: $&v_rst"
 
 * start-up, last time any output is outside 1% or 2 mV of its final value
 let before = time lt tend
@@ -98,8 +82,6 @@ let late = late + bad - late * bad
 let bad = before * (abs(v(vref_in) - v_in) gt 2e-3)
 let late = late + bad - late * bad
 let bad = before * (abs(v(vref_park) - v_park) gt 2e-3)
-let late = late + bad - late * bad
-let bad = before * (abs(v(vrst) - v_rst) gt 2e-3)
 let late = late + bad - late * bad
 let bad = before * (abs(i(VMCSP) * 1e6 - i_csp_ua) gt abs(0.01 * i_csp_ua))
 let late = late + bad - late * bad
@@ -113,17 +95,6 @@ let bad = before * (abs(i(VMCOMP) * 1e6 - i_comp_ua) gt abs(0.01 * i_comp_ua))
 let late = late + bad - late * bad
 let bias_settle_us = vecmax(time * late) * 1e6
 echo "diag bias_settle_us: $&bias_settle_us"
-
-* reset of 1 pF from 0.86 V
-let win_peak = (time ge 30.49u) * (time le 30.6u)
-let vrst_peak_v = vecmax(v(vrst) * win_peak)
-let at_vrst = (time ge 30.54u) * (time lt 30.542u)
-let at_hold = (time ge 30.51u) * (time lt 30.512u)
-let vrst_err_mv = (mean(v(vrst) * at_vrst) / mean(at_vrst) - v_rst) * 1e3
-let reset_err_mv = (mean(v(hc) * at_hold) / mean(at_hold) - v_rst) * 1e3
-echo "diag vrst_peak_v: $&vrst_peak_v"
-echo "diag vrst_err_mv: $&vrst_err_mv"
-echo "diag reset_err_mv: $&reset_err_mv"
 
 * VREF_PARK disturbance from a 0.36 V output edge
 let win_park = (time ge 30u) * (time le 31u)

@@ -1,16 +1,28 @@
 * ----------------------------------------------------------------------------
 * held_front.sp  front end driven through one hold cycle
 * ----------------------------------------------------------------------------
-* Included by the held-voltage benches, which set charge (e-) and
-* range_level (0 high gain, 1 low gain).  The controls follow the channel:
-* joint reset of HOLD and RAMP, 4 cycles of joint settling, the hit at
-* 100 ns, and the output device turned off 12 cycles after the hit.
+* Included by the held-voltage benches, which set charge (e-), range_level
+* (0 high gain, 1 low gain), clock_on and settle (cycles). The controls
+* follow the channel's full ZERO and IDLE on the 10 ns grid, switching 1 ns
+* after each clock edge as the logic does. The operating point is the end of
+* a long discharge, so one discharge cycle stands for all of it.
 
-.param ileak = 0
-.param qe    = 1.602176634e-19
-.param width = 4n
+.param ileak  = 0
+.param qe     = 1.602176634e-19
+.param width  = 4n
+.param period = 10n
+.param edge   = 6n
+.param t_open = {edge + (1 + settle)*period}
+.param t_idle = {t_open + 7*period}
+.param t_hit  = {t_idle + 12*period}
+.param t_wait = {t_hit + 5*period}
+.param t_conv = {t_hit + 15*period}
+.param t_end  = {t_conv + 1.5*period}
+.csparam t_end = {t_end}
 
-* supplies, bias and clock
+* ----------------------------------------------------------------------------
+* Supplies, bias and clock
+* ----------------------------------------------------------------------------
 Vdda  VDDA 0 {vdd}
 Vddd  VDDD 0 {vddd}
 Ibias 0 IBIAS 1u
@@ -19,23 +31,43 @@ Vclk  CLK_SRC 0 pulse(0 {clock_on*vddd} 5n 200p 200p 4.8n 10n)
 Rclk  CLK_SRC CLK 1k
 Xclk_buf CLK_BUF CLK VDDD 0 sg13g2_buf_2
 
-* controls
+* ----------------------------------------------------------------------------
+* Controls
+* ----------------------------------------------------------------------------
+* Discharge for one cycle, settle with RAMP joined, three ramp steps, four
+* watch cycles, IDLE, then WAIT_PEAK from the detection and CONVERT. The
+* comparator output turns the track sink off at the detection. Without the
+* clock, ARM and COMP_EN stay low so that a static comparator state cannot
+* hold the sink off.
 Vrange   RANGE_SRC 0 {range_level*vddd}
 Rrange   RANGE_SRC RANGE_L 1k
-Vhrst    HRST_SRC 0 pwl(0 {vddd} 20n {vddd} 20.2n 0)
-Rhrst    HRST_SRC HOLD_RST_L 1k
-Vhoff    HOFF_SRC 0 pwl(0 0 20n 0 20.2n {vddd} 215n {vddd} 215.2n 0)
-Rhoff    HOFF_SRC HOLD_OFF_B_L 1k
-Vrrst    RRST_SRC 0 pwl(0 {vddd} 60n {vddd} 60.2n 0)
-Rrrst    RRST_SRC RAMP_RST_L 1k
-Vren     RAMP_EN_L 0 0
+Vdis     DIS_SRC   0 pwl(0 {vddd} {edge + period} {vddd} {edge + period + 0.2n} 0)
+Rdis     DIS_SRC   DISCHARGE_L 1k
+Vrrst    RRST_SRC  0 pwl(0 {vddd} {t_open} {vddd} {t_open + 0.2n} 0)
+Rrrst    RRST_SRC  RAMP_RST_L 1k
+Vren     REN_SRC   0 pwl(0 0 {t_open} 0 {t_open + 0.2n} {vddd}
++                        {t_open + 3*period} {vddd} {t_open + 3*period + 0.2n} 0)
+Rren     REN_SRC   RAMP_EN_L 1k
+Vcen     CEN_SRC   0 pwl(0 0 {t_open} 0 {t_open + 0.2n} {clock_on*vddd})
+Rcen     CEN_SRC   COMP_EN_L 1k
+Vtrack   TRK_SRC   0 pwl(0 {vddd} {t_wait} {vddd} {t_wait + 0.2n} 0)
+Rtrack   TRK_SRC   TRACK_L 1k
+Varm     ARM_SRC   0 pwl(0 0 {t_idle} 0 {t_idle + 0.2n} {clock_on*vddd}
++                        {t_wait} {clock_on*vddd} {t_wait + 0.2n} 0)
+Rarm     ARM_SRC   ARM_L 1k
+Vhoff    HOFF_SRC  0 pwl(0 {vddd} {t_conv} {vddd} {t_conv + 0.2n} 0)
+Rhoff    HOFF_SRC  HOLD_OFF_B_L 1k
 
-* sensor
+* ----------------------------------------------------------------------------
+* Sensor and front end
+* ----------------------------------------------------------------------------
 Csensor IN 0 100f
 Ileak   0 IN {ileak}
-Isensor IN 0 pwl(0 0 100n 0 {100n+0.2n} {charge*qe/width}
-+                {100n+width} {charge*qe/width} {100n+width+0.2n} 0)
+Isensor IN 0 pwl(0 0 {t_hit} 0 {t_hit + 0.2n} {charge*qe/width}
++                {t_hit + width} {charge*qe/width} {t_hit + width + 0.2n} 0)
 
-Xafe IN IBIAS CLK_BUF RANGE_L HOLD_RST_L HOLD_OFF_B_L RAMP_RST_L RAMP_EN_L
-+    COMP_OUT CSP_OUT HOLD RAMP VDDA VDDD 0 afe
-Ccomp_load COMP_OUT 0 2f
+Xafe IN IBIAS CLK_BUF RANGE_L TRACK_L ARM_L DISCHARGE_L HOLD_OFF_B_L
++    RAMP_RST_L RAMP_EN_L COMP_EN_L COMP_OUT FOLLOW CSP_OUT HOLD RAMP
++    VDDA VDDD 0 afe
+Ccomp_load   COMP_OUT 0 2f
+Cfollow_load FOLLOW   0 2f

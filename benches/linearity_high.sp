@@ -8,6 +8,7 @@ comwilk held-voltage linearity, high gain
 .param range_level = 0
 .param charge      = 500
 .param clock_on    = 1
+.param settle      = 20
 
 .control
 set num_threads=1
@@ -15,7 +16,7 @@ echo "charge_e held_v" > held.txt
 foreach q 500 1000 2000 4000 8000 12000 18000 24000 30000
   alterparam charge = $q
   reset
-  tran 0.1n 220n
+  tran 0.1n $&t_end
   let held = v(hold)[length(v(hold)) - 1]
   echo "$q $&held" >> held.txt
 end

@@ -8,6 +8,7 @@ comwilk held-voltage linearity, low gain
 .param range_level = 1
 .param charge      = 2000
 .param clock_on    = 1
+.param settle      = 20
 
 .control
 set num_threads=1
@@ -15,7 +16,7 @@ echo "charge_e held_v" > held.txt
 foreach q 2000 4000 8000 16000 32000 48000 72000 96000 120000
   alterparam charge = $q
   reset
-  tran 0.1n 220n
+  tran 0.1n $&t_end
   let held = v(hold)[length(v(hold)) - 1]
   echo "$q $&held" >> held.txt
 end

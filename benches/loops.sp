@@ -25,7 +25,7 @@ Vddd  vddd 0 {vddd}
 * in series with its VREF_IN, and the unused branch sinks are tied to VDDA.
 Ibias   0 ibias 1u
 Rbias   ibias 0 100meg
-Xbias   ibias vref_in_bias vref_park vref_k vrst ib_csp ib_krum vdda vdda vdda
+Xbias   ibias vref_in_bias vref_park vref_k ib_csp ib_krum vdda vdda vdda
 +       vdda 0 bias
 Vrefin  vref_in   vref_in_bias dc 0 ac {1-inject}
 

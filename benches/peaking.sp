@@ -21,7 +21,7 @@ Vddd  vddd 0 {vddd}
 
 Ibias   0 ibias 1u
 Rbias   ibias 0 100meg
-Xbias   ibias vref_in vref_park vref_k vrst ib_csp ib_krum vdda vdda vdda
+Xbias   ibias vref_in vref_park vref_k ib_csp ib_krum vdda vdda vdda
 +       vdda 0 bias
 
 * ----------------------------------------------------------------------------

@@ -2,6 +2,8 @@ comwilk analog power at a 100 kHz hit rate
 * ----------------------------------------------------------------------------
 * power.sp  analog supply power over one 10 us hit period
 * ----------------------------------------------------------------------------
+* The period starts with the hit at 2 us, once the channel has left reset
+* through its full ZERO.
 * The bias input current is counted with VDDA, since on the chip it comes
 * from a reference on the same supply.  The logic supply is left out.
 
@@ -28,11 +30,15 @@ Rrst   RST_SRC RST_N 1k
 Rrange RANGE 0 1k
 
 Csensor IN 0 100f
-Isensor IN 0 pulse(0 {charge*qe/width} 1u 0.2n 0.2n {width-0.2n} 10u)
+Isensor IN 0 pulse(0 {charge*qe/width} 2u 0.2n 0.2n {width-0.2n} 10u)
 
 Xchannel IN RANGE IBIAS CLK RST_N
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 VALID BUSY
 + VDDA VDDD 0 channel
+
+* Until the logic has evaluated, its outputs are low and HOLD and RAMP
+* float, so the operating point holds both at the baseline.
+.ic v(xchannel.hold)=0.44 v(xchannel.ramp)=0.44
 
 .save i(vdda) i(vibias) v(VDDA)
 
@@ -42,10 +48,10 @@ set num_threads=1
 * The d_cosim instance makes ngspice cut trtol from 7 to 1, which doubles the
 * time points per clock cycle. Restore the default that every analog bench uses.
 set xtrtol=7
-tran 1n 10.5u
-meas tran idda avg i(vdda) from=0.5u to=10.5u
-meas tran ibias_a avg i(vibias) from=0.5u to=10.5u
-meas tran vdda_v avg v(VDDA) from=0.5u to=10.5u
+tran 1n 12u
+meas tran idda avg i(vdda) from=2u to=12u
+meas tran ibias_a avg i(vibias) from=2u to=12u
+meas tran vdda_v avg v(VDDA) from=2u to=12u
 let analog = (-idda + ibias_a) * vdda_v * 1e6
 echo "analog_uw = $&analog"
 .endc

@@ -8,26 +8,28 @@ comwilk gain ratio of the two ranges
 .param range_level = 0
 .param charge      = 6000
 .param clock_on    = 1
+.param settle      = 20
 
+* Four charges from a fifth to four fifths of full scale in each range, the
+* low-gain ones four times the high-gain ones.
 .control
 set num_threads=1
-echo "charge_e held_v" > held_high.txt
-foreach q 6000 12000 18000 24000
-  alterparam charge = $q
-  alterparam range_level = 0
-  reset
-  tran 0.1n 220n
-  let held = v(hold)[length(v(hold)) - 1]
-  echo "$q $&held" >> held_high.txt
-end
-echo "charge_e held_v" > held_low.txt
-foreach q 24000 48000 72000 96000
-  alterparam charge = $q
-  alterparam range_level = 1
-  reset
-  tran 0.1n 220n
-  let held = v(hold)[length(v(hold)) - 1]
-  echo "$q $&held" >> held_low.txt
+foreach level 0 1
+  if $level = 0
+    set table = held_high.txt
+  else
+    set table = held_low.txt
+  end
+  echo "charge_e held_v" > $table
+  foreach step 1 2 3 4
+    let q = $step * 6000 * (1 + 3 * $level)
+    alterparam range_level = $level
+    alterparam charge = $&q
+    reset
+    tran 0.1n $&t_end
+    let held = v(hold)[length(v(hold)) - 1]
+    echo "$&q $&held" >> $table
+  end
 end
 .endc
 .end

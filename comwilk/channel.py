@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 from dataclasses import dataclass, field
+from pathlib import Path
 
 import numpy as np
 
@@ -11,8 +12,23 @@ from comwilk.noise import ELECTRON
 ELECTRONS_PER_LSB = {"high": 117.2, "low": 468.8}
 THRESHOLD_LSB = 3
 CODE_TOLERANCE = (0.25, 5.0)      # relative, absolute in LSB
-HIT_CURRENT = 5e-9                # A; the smallest pulse peaks near 40 nA
+HIT_CURRENT = 5e-9                # A; the smallest pulse peaks near 20 nA
 BUSY_LEAD = 200e-9                # detection latency allowed before BUSY rises
+MATCH_TIME = 5e-9                 # a found pulse and its listed case
+MATCH_CHARGE = 0.03
+
+# Phases of a busy channel, read from the control lines of the logic. A hit
+# listed under one of them may be dropped while BUSY is high, or converted
+# with its own code; "convert" means it must find BUSY low and convert.
+PHASES = ("convert", "discharge", "join", "steps", "watch", "wait", "conversion")
+
+
+@dataclass
+class Case:
+    time: float
+    electrons: float
+    intent: str
+    label: str = ""
 
 
 @dataclass
@@ -21,6 +37,9 @@ class Hit:
     electrons: float
     range: str
     busy: bool
+    intent: str = "convert"
+    phase: str = "idle"
+    label: str = ""
     code: int | None = None
     valid_time: float | None = None
 
@@ -28,11 +47,26 @@ class Hit:
     def expected_code(self):
         return self.electrons / ELECTRONS_PER_LSB[self.range] - THRESHOLD_LSB
 
+    @property
+    def required(self):
+        """A hit must convert when it is meant to, or when it finds BUSY low."""
+        return self.intent == "convert" or not self.busy
+
     def code_ok(self):
         if self.code is None:
             return False
         relative, absolute = CODE_TOLERANCE
         return abs(self.code - self.expected_code) <= relative * self.expected_code + absolute
+
+    def passed(self):
+        if self.required:
+            return not self.busy and self.code_ok()
+        return self.code is None or self.code_ok()
+
+    @property
+    def placed(self):
+        """Whether the hit landed in the phase that its case names."""
+        return self.phase == ("idle" if self.intent == "convert" else self.intent)
 
 
 @dataclass
@@ -43,24 +77,50 @@ class Score:
 
     @property
     def required(self):
-        return [hit for hit in self.hits if not hit.busy]
+        return [hit for hit in self.hits if hit.required]
 
     @property
     def failures(self):
-        missed = [hit for hit in self.required if not hit.code_ok()]
-        wrong = [hit for hit in self.hits if hit.busy and hit.code is not None and not hit.code_ok()]
-        return missed + wrong
+        return [hit for hit in self.hits if not hit.passed()]
 
     @property
     def converted_pct(self):
+        """Hits that must convert and did, against every way the run can go wrong.
+
+        A hit that must convert and finds BUSY high is a miss. A hit that
+        may be dropped counts against the run only if it gives a wrong code.
+        False VALIDs and codes out of order add to the denominator.
+        """
         required = self.required
         if not required:
             raise ValueError("the run holds no hit that must convert")
-        good = sum(1 for hit in required if hit.code_ok())
-        wrong_busy = sum(1 for hit in self.hits
-                         if hit.busy and hit.code is not None and not hit.code_ok())
-        denominator = len(required) + len(self.false_valids) + wrong_busy + len(self.order_faults)
+        good = sum(1 for hit in required if hit.passed())
+        wrong_optional = sum(1 for hit in self.hits if not hit.required and not hit.passed())
+        denominator = (len(required) + wrong_optional + len(self.false_valids)
+                       + len(self.order_faults))
         return 100.0 * good / denominator
+
+
+def read_cases(path):
+    """Hit cases listed in a testbench include as '* hit TIME_US ELECTRONS INTENT LABEL'."""
+    path = Path(path)
+    if not path.is_file():
+        raise FileNotFoundError(f"{path}: no such case list")
+    cases = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        fields = line.split()
+        if fields[:2] != ["*", "hit"]:
+            continue
+        try:
+            time_us, electrons, intent = float(fields[2]), float(fields[3]), fields[4]
+        except (IndexError, ValueError):
+            raise ValueError(f"{path}:{number}: unreadable hit case") from None
+        if intent not in PHASES:
+            raise ValueError(f"{path}:{number}: unknown intent {intent}")
+        cases.append(Case(time_us * 1e-6, electrons, intent, " ".join(fields[5:])))
+    if not cases:
+        raise ValueError(f"{path}: no hit cases")
+    return cases
 
 
 def _edges(time, level, rising=True):
@@ -90,16 +150,51 @@ def find_hits(time, current):
     return pulses
 
 
-def score(table, vddd):
-    """Score a channel run from its waveform table.
+def phase_at(table, index, half):
+    """Phase of the logic at a sample, from its control lines."""
+    if table["busy"][index] <= half:
+        return "idle"
+    if table["discharge"][index] > half:
+        return "discharge"
+    if table["ramp_rst"][index] > half:
+        return "join"
+    if table["hold_off_b"][index] <= half:
+        return "conversion"
+    if table["ramp_en"][index] > half:
+        return "steps"
+    if table["track"][index] > half:
+        return "watch"
+    return "wait"
 
-    The table holds time, i_sensor, range, valid, busy and code0 to code7.
-    Every hit that finds BUSY low must give one VALID with a code near its
-    nominal; a hit while BUSY is high may give a VALID only with its own
-    code; a VALID with no hit behind it is false; and codes must rise with
-    charge in each range.
+
+def _match(pulses, cases):
+    matched = []
+    unused = list(cases)
+    for start, electrons in pulses:
+        near = [case for case in unused
+                if abs(case.time - start) <= MATCH_TIME
+                and abs(case.electrons - electrons) <= MATCH_CHARGE * case.electrons]
+        if not near:
+            raise ValueError(f"pulse of {electrons:.0f} e- at {start * 1e6:.4f} us is not a listed case")
+        unused.remove(near[0])
+        matched.append(near[0])
+    if unused:
+        raise ValueError(f"listed case at {unused[0].time * 1e6:.4f} us has no pulse in the run")
+    return matched
+
+
+def score(table, vddd, cases):
+    """Score a channel run from its waveform table and its listed cases.
+
+    The table holds time, i_sensor, range, valid, busy, code0 to code7 and
+    the control lines discharge, ramp_rst, ramp_en, hold_off_b and track.
+    Every pulse must be a listed case. A hit that must convert gives one
+    VALID with a code near its nominal; any other hit may give a VALID only
+    with its own code; a VALID with no hit behind it is false; and codes
+    must rise with charge in each range.
     """
-    needed = ["time", "i_sensor", "range", "valid", "busy"] + [f"code{bit}" for bit in range(8)]
+    needed = (["time", "i_sensor", "range", "valid", "busy", "discharge", "ramp_rst",
+               "ramp_en", "hold_off_b", "track"] + [f"code{bit}" for bit in range(8)])
     missing = [name for name in needed if name not in table]
     if missing:
         raise ValueError(f"channel table lacks {', '.join(missing)}")
@@ -112,12 +207,14 @@ def score(table, vddd):
     busy = np.asarray(table["busy"]) > half
     low_range = np.asarray(table["range"]) > half
 
+    pulses = find_hits(time, table["i_sensor"])
     hits = []
-    for start, electrons in find_hits(time, table["i_sensor"]):
-        index = np.searchsorted(time, start)
+    for (start, electrons), case in zip(pulses, _match(pulses, cases)):
+        index = max(int(np.searchsorted(time, start)) - 1, 0)
         hits.append(Hit(time=start, electrons=electrons,
                         range="low" if low_range[index] else "high",
-                        busy=bool(busy[max(index - 1, 0)])))
+                        busy=bool(busy[index]), intent=case.intent,
+                        phase=phase_at(table, index, half), label=case.label))
 
     busy_rises = _edges(time, busy, rising=True)
     result = Score(hits=hits)
@@ -149,14 +246,17 @@ def report(result):
     lines = []
     for number, hit in enumerate(result.hits, start=1):
         code = "none" if hit.code is None else str(hit.code)
-        state = "busy" if hit.busy else "idle"
-        verdict = "ok" if hit.code_ok() else ("not required" if hit.busy and hit.code is None else "MISS")
+        verdict = "ok" if hit.passed() else "MISS"
+        placed = "" if hit.placed else f" (listed for {hit.intent})"
         lines.append(f"hit {number}: t {hit.time * 1e6:.3f} us, {hit.electrons:.0f} e-, "
-                     f"{hit.range} gain, {state}, code {code}, "
-                     f"nominal {hit.expected_code:.1f}: {verdict}")
+                     f"{hit.range} gain, {hit.phase}{placed}, code {code}, "
+                     f"nominal {hit.expected_code:.1f}: {verdict}"
+                     + (f"  [{hit.label}]" if hit.label else ""))
     for rise, code in result.false_valids:
         lines.append(f"false VALID at {rise * 1e6:.3f} us, code {code}")
     for lower, upper in result.order_faults:
         lines.append(f"codes out of order: {lower.electrons:.0f} e- gave {lower.code}, "
                      f"{upper.electrons:.0f} e- gave {upper.code}")
+    misplaced = sum(1 for hit in result.hits if not hit.placed)
+    lines.append(f"cases landed where listed: {len(result.hits) - misplaced} of {len(result.hits)}")
     return lines

@@ -10,35 +10,44 @@ from comwilk.noise import ELECTRON
 
 VDDD = 1.2
 STEP = 1e-9
+CONTROLS = ("discharge", "ramp_rst", "ramp_en", "hold_off_b", "track")
 
 
 class Run:
-    """Synthetic channel waveforms on a 1 ns grid."""
+    """Synthetic channel waveforms on a 1 ns grid, idle controls by default."""
 
     def __init__(self, length):
         self.time = np.arange(0, length, STEP)
-        self.table = {"time": self.time,
-                      "i_sensor": np.zeros_like(self.time),
-                      "range": np.zeros_like(self.time),
-                      "valid": np.zeros_like(self.time),
-                      "busy": np.zeros_like(self.time)}
+        self.table = {"time": self.time}
+        for name in ("i_sensor", "range", "valid", "busy", "discharge", "ramp_rst", "ramp_en"):
+            self.table[name] = np.zeros_like(self.time)
+        for name in ("hold_off_b", "track"):
+            self.table[name] = np.full_like(self.time, VDDD)
         for bit in range(8):
             self.table[f"code{bit}"] = np.zeros_like(self.time)
+        self.cases = []
 
     def span(self, start, stop):
         return (self.time >= start) & (self.time < stop)
 
-    def hit(self, start, electrons, width=2e-9):
+    def hit(self, start, electrons, intent="convert", width=2e-9):
         self.table["i_sensor"][self.span(start, start + width)] += electrons * ELECTRON / width
+        self.cases.append(channel.Case(start, electrons, intent))
 
     def busy(self, start, stop):
         self.table["busy"][self.span(start, stop)] = VDDD
+
+    def level(self, name, start, stop, value):
+        self.table[name][self.span(start, stop)] = VDDD * value
 
     def valid(self, start, code):
         window = self.span(start, start + 10e-9)
         self.table["valid"][window] = VDDD
         for bit in range(8):
             self.table[f"code{bit}"][self.time >= start] = VDDD * ((code >> bit) & 1)
+
+    def score(self):
+        return channel.score(self.table, VDDD, self.cases)
 
 
 def nominal(electrons, name="high"):
@@ -64,35 +73,81 @@ def test_finds_charge_of_each_pulse():
 
 
 def test_clean_run_converts_all():
-    result = channel.score(two_hits().table, VDDD)
+    result = two_hits().score()
     assert result.converted_pct == pytest.approx(100.0)
     assert [hit.code for hit in result.hits] == [nominal(5000), nominal(20000)]
+    assert all(hit.placed for hit in result.hits)
 
 
 def test_missing_valid_is_a_miss():
     run = two_hits()
     run.table["valid"][run.span(2.9e-6, 3.2e-6)] = 0
-    assert channel.score(run.table, VDDD).converted_pct == pytest.approx(50.0)
+    assert run.score().converted_pct == pytest.approx(50.0)
 
 
 def test_false_valid_counts_against():
     run = two_hits()
     run.valid(3.8e-6, 40)
-    result = channel.score(run.table, VDDD)
+    result = run.score()
     assert len(result.false_valids) == 1
     assert result.converted_pct == pytest.approx(100 * 2 / 3)
+
+
+def test_hit_meant_to_convert_that_finds_busy_is_a_miss():
+    # the second hit converts with its own code, but BUSY was already high
+    run = two_hits()
+    run.busy(1.95e-6, 2.02e-6)
+    result = run.score()
+    assert result.hits[1].code_ok()
+    assert not result.hits[1].passed()
+    assert result.converted_pct == pytest.approx(50.0)
 
 
 def test_overwritten_code_fails():
     # a second, larger hit during the conversion must not set the code
     run = two_hits()
-    run.hit(2.5e-6, 30000)
+    run.level("hold_off_b", 2.2e-6, 3.0e-6, 0)
+    run.hit(2.5e-6, 30000, intent="conversion")
     run.valid(3.0e-6, nominal(30000))
-    result = channel.score(run.table, VDDD)
+    result = run.score()
     assert result.hits[1].code == nominal(30000)
-    assert not result.hits[1].code_ok()
-    assert result.hits[2].busy and result.hits[2].code is None
+    assert not result.hits[1].passed()
+    second = result.hits[2]
+    assert second.busy and second.code is None and second.passed()
+    assert second.phase == "conversion" and second.placed
     assert result.converted_pct == pytest.approx(50.0)
+
+
+@pytest.mark.parametrize("own_code, converted", [(True, 100.0), (False, 100 * 2 / 3)])
+def test_hit_in_a_join_may_be_dropped_or_coded_with_its_own_code(own_code, converted):
+    run = two_hits()
+    run.busy(3.6e-6, 3.9e-6)
+    run.level("ramp_rst", 3.6e-6, 3.66e-6, 1)
+    run.hit(3.62e-6, 8000, intent="join")
+    run.valid(3.85e-6, nominal(8000) if own_code else nominal(8000) - 40)
+    result = run.score()
+    assert result.hits[2].phase == "join" and result.hits[2].placed
+    assert result.converted_pct == pytest.approx(converted)
+
+
+def test_dropped_hit_in_discharge_passes_and_reports_its_phase():
+    run = two_hits()
+    run.level("discharge", 1.2e-6, 1.5e-6, 1)
+    run.busy(1.2e-6, 1.6e-6)
+    run.hit(1.45e-6, 15000, intent="discharge")
+    result = run.score()
+    assert result.hits[1].phase == "discharge"
+    assert result.converted_pct == pytest.approx(100.0)
+
+
+def test_hit_that_lands_outside_its_phase_is_reported_and_must_convert():
+    run = two_hits()
+    run.hit(1.6e-6, 8000, intent="join")
+    result = run.score()
+    hit = result.hits[1]
+    assert not hit.busy and hit.required and not hit.placed
+    assert "listed for join" in "\n".join(channel.report(result))
+    assert result.converted_pct == pytest.approx(100 * 2 / 3)
 
 
 @pytest.mark.parametrize("first, second", [(5000, 5600), (5600, 5000)])
@@ -106,20 +161,74 @@ def test_codes_out_of_order_fail_in_both_orders(first, second):
     run.hit(2.0e-6, second)
     run.busy(2.02e-6, 3.5e-6)
     run.valid(3.0e-6, codes[second])
-    result = channel.score(run.table, VDDD)
+    result = run.score()
     assert all(hit.code_ok() for hit in result.hits)
     assert len(result.order_faults) == 1
     assert result.converted_pct == pytest.approx(100 * 2 / 3)
 
 
-def test_missing_column_fails():
-    table = two_hits().table
-    del table["busy"]
+@pytest.mark.parametrize("phase, lines", [
+    ("discharge", {"discharge": 1, "ramp_rst": 1}),
+    ("join", {"ramp_rst": 1}),
+    ("steps", {"ramp_en": 1}),
+    ("watch", {}),
+    ("wait", {"track": 0}),
+    ("conversion", {"hold_off_b": 0, "ramp_en": 1, "track": 0}),
+])
+def test_phase_from_control_lines(phase, lines):
+    run = Run(1e-7)
+    run.busy(0, 1e-7)
+    for name, value in lines.items():
+        run.level(name, 0, 1e-7, value)
+    assert channel.phase_at(run.table, 50, 0.5 * VDDD) == phase
+
+
+def test_pulse_that_is_not_listed_fails():
+    run = two_hits()
+    run.cases.pop()
     with pytest.raises(ValueError):
-        channel.score(table, VDDD)
+        run.score()
+
+
+def test_listed_case_without_pulse_fails():
+    run = two_hits()
+    run.cases.append(channel.Case(3.5e-6, 1000, "convert"))
+    with pytest.raises(ValueError):
+        run.score()
+
+
+def test_missing_column_fails():
+    run = two_hits()
+    del run.table["ramp_rst"]
+    with pytest.raises(ValueError):
+        run.score()
 
 
 def test_run_with_no_required_hit_fails():
     run = Run(1e-6)
     with pytest.raises(ValueError):
-        _ = channel.score(run.table, VDDD).converted_pct
+        _ = run.score().converted_pct
+
+
+def test_reads_listed_cases(tmp_path):
+    deck = tmp_path / "hits.inc"
+    deck.write_text("* generated\n* hit 1.000 30000 convert full scale\n"
+                    "* hit 4.120 8000 join hit in a join\nIsensor a b 0\n")
+    cases = channel.read_cases(deck)
+    assert [(case.time, case.electrons, case.intent) for case in cases] == [
+        (pytest.approx(1e-6), 30000, "convert"), (pytest.approx(4.12e-6), 8000, "join")]
+    assert cases[1].label == "hit in a join"
+
+
+@pytest.mark.parametrize("text", ["* hit 1.0 abc convert\n", "* hit 1.0 500 sideways\n",
+                                  "* hit 1.0\n", "Isensor a b 0\n"])
+def test_garbled_case_list_fails(tmp_path, text):
+    deck = tmp_path / "hits.inc"
+    deck.write_text(text)
+    with pytest.raises(ValueError):
+        channel.read_cases(deck)
+
+
+def test_missing_case_list_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        channel.read_cases(tmp_path / "none.inc")
