@@ -32,6 +32,10 @@ $(COSIM)/wilkinson_cosim.so: $(RTL)
 	    || { tail -40 vlnggen.log; exit 1; }
 	test -s $@ || { tail -40 $(COSIM)/vlnggen.log; exit 1; }
 
+.PHONY: lint
+lint:
+	verilator --lint-only -Wall -sv --top-module wilkinson_cosim $(RTL)
+
 # ----------------------------------------------------------------------------
 # Tests and sign-off
 # ----------------------------------------------------------------------------
