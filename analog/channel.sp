@@ -29,7 +29,9 @@ Ato_logic [FOLLOW RANGE_IN COMP_BUF RST_BUF CLK_BUF]
 * ----------------------------------------------------------------------------
 * Conversion control
 * ----------------------------------------------------------------------------
-* Vector bits are listed most significant first.
+* Vector bits are listed most significant first. CODE, VALID and BUSY leave
+* the channel as the logic drives them; only the controls of analog switches
+* pass through kit buffers.
 Alogic [d_follow d_range d_comp d_rst_n d_clk]
 + [d_range_q d_track d_arm d_discharge d_hold_off_b d_ramp_rst d_ramp_en
 +  d_comp_en d_busy d_valid
@@ -40,23 +42,9 @@ Afrom_logic
 +  d_comp_en d_busy d_valid
 +  d_code7 d_code6 d_code5 d_code4 d_code3 d_code2 d_code1 d_code0]
 + [L_RANGE L_TRACK L_ARM L_DISCHARGE L_HOLD_OFF_B L_RAMP_RST L_RAMP_EN
-+  L_COMP_EN L_BUSY L_VALID
-+  L_CODE7 L_CODE6 L_CODE5 L_CODE4 L_CODE3 L_CODE2 L_CODE1 L_CODE0] from_logic
++  L_COMP_EN BUSY VALID
++  CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0] from_logic
 .model from_logic dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd}
 + t_rise=100p t_fall=100p
-
-* ----------------------------------------------------------------------------
-* Outputs
-* ----------------------------------------------------------------------------
-Xout_code0 CODE0 L_CODE0 VDDD VSS sg13g2_buf_1
-Xout_code1 CODE1 L_CODE1 VDDD VSS sg13g2_buf_1
-Xout_code2 CODE2 L_CODE2 VDDD VSS sg13g2_buf_1
-Xout_code3 CODE3 L_CODE3 VDDD VSS sg13g2_buf_1
-Xout_code4 CODE4 L_CODE4 VDDD VSS sg13g2_buf_1
-Xout_code5 CODE5 L_CODE5 VDDD VSS sg13g2_buf_1
-Xout_code6 CODE6 L_CODE6 VDDD VSS sg13g2_buf_1
-Xout_code7 CODE7 L_CODE7 VDDD VSS sg13g2_buf_1
-Xout_valid VALID L_VALID VDDD VSS sg13g2_buf_1
-Xout_busy  BUSY  L_BUSY  VDDD VSS sg13g2_buf_1
 
 .ends channel

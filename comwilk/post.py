@@ -18,7 +18,7 @@ def run_folder():
     return Path(folder) if folder else Path.cwd()
 
 
-def post_noise(folder):
+def post_noise(folder, arguments):
     spectrum = read_table(folder / "noise_spectrum.txt")
     frequency, density = spectrum["frequency"], spectrum["onoise_spectrum"]
     gain = logged_figure(folder / "run.log", "gain_uv_per_e") * 1e-6
@@ -32,40 +32,53 @@ def post_held(folder, name):
     return table["charge_e"], table["held_v"]
 
 
-def post_linearity(folder):
+def post_linearity(folder, arguments):
     charge, held = post_held(folder, "held")
     print(f"inl_pct = {linearity.inl_percent_fs(charge, held):.4f}")
 
 
-def post_ratio(folder):
+def post_ratio(folder, arguments):
     high_charge, high_held = post_held(folder, "held_high")
     low_charge, low_held = post_held(folder, "held_low")
     ratio = linearity.gain_ratio(high_charge, high_held, low_charge, low_held)
     print(f"gain_ratio = {ratio:.5f}")
 
 
-def post_channel(folder):
+def post_channel(folder, arguments):
+    if arguments.cases is None:
+        raise ValueError("the channel post needs --cases")
     vddd = float(os.environ.get("SIGNOFF_VDDD") or logged_figure(folder / "run.log", "vddd_v"))
-    result = channel.score(read_table(folder / "channel.txt"), vddd)
+    cases = channel.read_cases(arguments.cases)
+    result = channel.score(read_table(folder / "channel.txt"), vddd, cases)
     for line in channel.report(result):
         print(line)
     print(f"converted_pct = {result.converted_pct:.1f}")
 
 
-HIT_TIME = 100e-9
-REARM_DELAY = 2.78e-6      # 12 + 256 + 1 + 9 cycles after the hit, full scale
+# Re-arm after a full-scale hit, in cycles of 10 ns: detection, then WAIT_PEAK
+# 12, CONVERT 256, DONE 1 and the full ZERO 127. The re-zero window of 512
+# cycles starts with that ZERO, and each re-zero takes 13 cycles after 32 idle
+# ones, or after 256 once the window has passed.
+CYCLE = 10e-9
+REARM_DELAY = (1.5 + 12 + 256 + 1 + 127) * CYCLE
+REZERO_FAST = (32 + 13) * CYCLE
+REZERO_WINDOW = (512 - 127) * CYCLE
+REZERO_SLOW = (256 + 13) * CYCLE
 RECOVERY_DELAY = 8e-6
 
 
-def post_recovery(folder):
+def post_recovery(folder, arguments):
+    hit_time = logged_figure(folder / "recovery_timing.txt", "t_hit")
     for name in ("high", "low"):
         table = read_table(folder / f"recovery_{name}.txt")
         time, out = table["time"], table["out"]
         base = read_table(folder / f"recovery_{name}_base.txt")
-        instant = HIT_TIME + RECOVERY_DELAY
+        instant = hit_time + RECOVERY_DELAY
         baseline = recovery.value_at(base["time"], base["out"], instant)
         residual = recovery.residual_lsb(time, out, instant, baseline)
-        crossings = recovery.rearm_crossings(time, out, HIT_TIME + REARM_DELAY)
+        crossings = recovery.rearm_crossings(time, out, hit_time + REARM_DELAY,
+                                             fast_period=REZERO_FAST, fast_window=REZERO_WINDOW,
+                                             slow_period=REZERO_SLOW)
         print(f"{name} gain: baseline {baseline:.4f} V at {instant * 1e6:.2f} us without charge")
         print(f"residual_lsb = {residual:.3f}")
         print(f"rearm_crossings = {crossings}")
@@ -84,10 +97,12 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="figures from a bench run folder")
     parser.add_argument("bench", choices=sorted(POSTS))
     parser.add_argument("--folder", type=Path, default=None)
+    parser.add_argument("--cases", type=Path, default=None,
+                        help="include of the channel testbench that lists its hits")
     arguments = parser.parse_args(argv)
     folder = arguments.folder or run_folder()
     try:
-        POSTS[arguments.bench](folder)
+        POSTS[arguments.bench](folder, arguments)
     except (OSError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
