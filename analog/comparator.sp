@@ -47,7 +47,6 @@ XMLB2  lo1p    o1p     VSS   VSS  sg13_lv_nmos w=0.4u  l=10u
 
 * The PDH loop is compensated for about 0.9 pF of comparator load on HOLD.
 * The capacitor provides it without gate current and without loading RAMP.
-XCH    INP     VSS     cap_cmim w=23u l=23u                     $ 0.8 pF on HOLD only
 
 * ----------------------------------------------------------------------------
 * Second stage

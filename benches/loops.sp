@@ -51,56 +51,40 @@ Xcsp in out range range_b vref_in vref_park vref_k ib_csp ib_krum vdda 0 csp
 
 .include $ROOT/analog/pdh.sp
 
-* The loop is broken between HOLD and the gate of the inverting input. That
-* gate loads the injection point with a few fF against the 0.5 pF on HOLD, so
-* voltage injection alone gives the loop gain to within about 1%. HOLD carries
-* a 1 uA tracking current, which is the output current when HOLD follows a
-* 2 V/us edge, and 10 fF stands for the comparator input and wiring. Two
-* copies run at the baseline and at the top of the range.
+* ----------------------------------------------------------------------------
+* PDH loop: supplies, bias stand-in and controls
+* ----------------------------------------------------------------------------
+* The loop is broken between HOLD and the gate of the inverting input, which
+* loads the injection point with a few fF against 1.3 pF, so voltage
+* injection alone gives the loop gain to within about 1 %. The cell's own
+* track sink sets the output current, and 10 fF stands for the comparator
+* input and wiring. The load adds 0 or 0.5 pF, the second for RAMP joined.
+.param pdhloop_in   = 0.44
+.param pdhloop_load = 0
+
+Vpdhloop_vdda  pdhloop_vdda    0 {vdd}
+Vpdhloop_vddd  pdhloop_vddd    0 {vddd}
+Ipdhloop_ib    pdhloop_ib      0 1u
+Rpdhloop_ib    pdhloop_ib      0 100meg
+Vpdhloop_hi    pdhloop_hi_src  0 {vddd}
+Vpdhloop_lo    pdhloop_lo_src  0 0
+Xpdhloop_btr   pdhloop_track   pdhloop_hi_src pdhloop_vddd 0 sg13g2_buf_1
+Xpdhloop_bho   pdhloop_hold_on pdhloop_hi_src pdhloop_vddd 0 sg13g2_buf_1
+Xpdhloop_barm  pdhloop_arm     pdhloop_lo_src pdhloop_vddd 0 sg13g2_buf_1
+Xpdhloop_bdis  pdhloop_dis     pdhloop_lo_src pdhloop_vddd 0 sg13g2_buf_1
+Xpdhloop_bcmp  pdhloop_comp    pdhloop_lo_src pdhloop_vdda 0 sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
-* PDH loop: supplies and bias stand-in
+* PDH loop: core with the loop broken at FB
 * ----------------------------------------------------------------------------
-Vpdhloop_vdda  pdhloop_vdda 0 {vdd}
-Vpdhloop_vddd  pdhloop_vddd 0 {vddd}
-Ipdhloop_ib1   pdhloop_ib1  0 1u
-Rpdhloop_ib1   pdhloop_ib1  0 100meg
-Ipdhloop_ib2   pdhloop_ib2  0 1u
-Rpdhloop_ib2   pdhloop_ib2  0 100meg
-Vpdhloop_vrst  pdhloop_vrst_src 0 0.30
-Rpdhloop_vrst  pdhloop_vrst_src pdhloop_vrst 2k
-
-* ----------------------------------------------------------------------------
-* PDH loop: controls, tracking without reset
-* ----------------------------------------------------------------------------
-Vpdhloop_hr    pdhloop_hr_src 0 0
-Vpdhloop_ho    pdhloop_ho_src 0 {vddd}
-Xpdhloop_bhr   pdhloop_hold_rst   pdhloop_hr_src pdhloop_vddd 0 sg13g2_buf_1
-Xpdhloop_bho   pdhloop_hold_off_b pdhloop_ho_src pdhloop_vddd 0 sg13g2_buf_1
-
-* ----------------------------------------------------------------------------
-* PDH loop: baseline case, 0.44 V
-* ----------------------------------------------------------------------------
-Vpdhloop_in1   pdhloop_in1_src 0 0.44
-Rpdhloop_in1   pdhloop_in1_src pdhloop_in1 10k
-Cpdhloop_in1   pdhloop_in1 0 0.2p
-Ipdhloop_tr1   pdhloop_hold1 0 1u
-Cpdhloop_ld1   pdhloop_hold1 0 10f
-Vpdhloop_inj1  pdhloop_fb1 pdhloop_hold1 DC 0 AC 1
-Xpdhloop_pdh1  pdhloop_in1 pdhloop_hold1 pdhloop_fb1 pdhloop_hold_rst pdhloop_hold_off_b
-+              pdhloop_vrst pdhloop_ib1 pdhloop_vdda 0 pdh_core
-
-* ----------------------------------------------------------------------------
-* PDH loop: top case, 0.86 V
-* ----------------------------------------------------------------------------
-Vpdhloop_in2   pdhloop_in2_src 0 0.86
-Rpdhloop_in2   pdhloop_in2_src pdhloop_in2 10k
-Cpdhloop_in2   pdhloop_in2 0 0.2p
-Ipdhloop_tr2   pdhloop_hold2 0 1u
-Cpdhloop_ld2   pdhloop_hold2 0 10f
-Vpdhloop_inj2  pdhloop_fb2 pdhloop_hold2 DC 0 AC 1
-Xpdhloop_pdh2  pdhloop_in2 pdhloop_hold2 pdhloop_fb2 pdhloop_hold_rst pdhloop_hold_off_b
-+              pdhloop_vrst pdhloop_ib2 pdhloop_vdda 0 pdh_core
+Vpdhloop_in    pdhloop_in_src  0 {pdhloop_in}
+Rpdhloop_in    pdhloop_in_src  pdhloop_in 10k
+Cpdhloop_in    pdhloop_in      0 0.2p
+Cpdhloop_ld    pdhloop_hold    0 {pdhloop_load + 10f}
+Vpdhloop_inj   pdhloop_fb      pdhloop_hold DC 0 AC 1
+Xpdhloop_pdh   pdhloop_in pdhloop_hold pdhloop_fb pdhloop_follow pdhloop_track
++              pdhloop_arm pdhloop_comp pdhloop_dis pdhloop_hold_on pdhloop_ib
++              pdhloop_vdda pdhloop_vddd 0 pdh_core
 
 .options method=gear reltol=1e-4
 .control
@@ -186,25 +170,35 @@ foreach r 0 1
   end
 end
 
-* PDH loop, voltage injection at the inverting input
-op
-echo "diag pdhloop hold at 0.44 V input: $&v(pdhloop_hold1)"
-echo "diag pdhloop hold at 0.86 V input: $&v(pdhloop_hold2)"
-
-* Supply of one core, less the tracking current that its output carries
-let pdhloop_supply_ua = 1e6*(-i(Vpdhloop_vdda) - 2e-6)/2
-echo "diag pdhloop supply_ua: $&pdhloop_supply_ua"
-
-ac dec 50 10k 5g
-
-* First fall of each loop gain through 0 dB, interpolated
-let pdhloop_case = 1
-while pdhloop_case <= 2
-  if pdhloop_case = 1
-    let pdhloop_gain = -v(pdhloop_hold1)/v(pdhloop_fb1)
-  else
-    let pdhloop_gain = -v(pdhloop_hold2)/v(pdhloop_fb2)
+* PDH loop at the track current, baseline and top of the range, 1.3 and 1.8 pF
+foreach pdhloop_case 1 2 3 4
+  if $pdhloop_case = 1
+    alterparam pdhloop_in = 0.44
+    alterparam pdhloop_load = 0
   end
+  if $pdhloop_case = 2
+    alterparam pdhloop_in = 0.86
+    alterparam pdhloop_load = 0
+  end
+  if $pdhloop_case = 3
+    alterparam pdhloop_in = 0.44
+    alterparam pdhloop_load = 0.5p
+  end
+  if $pdhloop_case = 4
+    alterparam pdhloop_in = 0.86
+    alterparam pdhloop_load = 0.5p
+  end
+  reset
+  op
+  let pdhloop_hold_v = v(pdhloop_hold)
+  let pdhloop_supply_ua = -1e6*(i(Vpdhloop_vdda) + i(Vpdhloop_vddd))
+  echo "diag pdhloop case $pdhloop_case hold_v: $&pdhloop_hold_v"
+  echo "diag pdhloop case $pdhloop_case supply_ua: $&pdhloop_supply_ua"
+
+  ac dec 50 10k 5g
+
+  * first fall of the loop gain through 0 dB, interpolated
+  let pdhloop_gain = -v(pdhloop_hold)/v(pdhloop_fb)
   let pdhloop_mag = db(pdhloop_gain)
   let pdhloop_ph = 180/pi*cph(pdhloop_gain)
   let pdhloop_n = length(pdhloop_mag)
@@ -230,8 +224,8 @@ while pdhloop_case <= 2
     quit 1
   end
   echo "pdh_pm_deg = $&pdh_pm_deg"
-  echo "diag pdhloop ugf_mhz: $&pdhloop_ugf_mhz"
-  let pdhloop_case = pdhloop_case + 1
+  echo "diag pdhloop case $pdhloop_case ugf_mhz: $&pdhloop_ugf_mhz"
+  destroy all
 end
 .endc
 .end

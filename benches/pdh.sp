@@ -1,15 +1,38 @@
-pdh testbench: zeroing, idle hold resets, droop and held level against step
+pdh testbench: tracking, thresholds, joins, held steps, droop and follow flag
 * ----------------------------------------------------------------------------
-* pdh.sp  peak detector with ramp and comparator load
+* pdh.sp  tracking peak detector with ramp and comparator load
 * ----------------------------------------------------------------------------
 
 .options method=gear reltol=1e-4
 
+.param amp   = 0.42
+.param nj    = 8
+.param vos   = 2m
+
+* ----------------------------------------------------------------------------
+* Sequence times
+* ----------------------------------------------------------------------------
+.param th  = 302n
+.param tw  = 320n
+.param tc  = 440n
+.param td  = 3030n
+.param tz  = 3040n
+.param tzd = 4040n
+.param tzo = 4440n
+.param tj1 = 4710n
+.param to1 = {tj1 + nj*10n}
+.param tj2 = {to1 + 320n}
+.param to2 = {tj2 + nj*10n}
+.param tf  = {to2 + 320n}
+.param rate = {min(amp/150n, 0.45e6)}
+
 * ----------------------------------------------------------------------------
 * Supplies
 * ----------------------------------------------------------------------------
-VDDA  vdda  0  {vdd}
-VDDD  vddd  0  {vddd}
+VDDA   vdda     0  {vdd}
+VDDD   vddd     0  {vddd}
+VPDHA  vdda_pdh 0  {vdd}
+VPDHD  vddd_pdh 0  {vddd}
 
 * ----------------------------------------------------------------------------
 * Bias stand-in
@@ -18,152 +41,220 @@ IPDH   ib_pdh  0  1u
 RPDH   ib_pdh  0  100meg
 IRAMP  ib_ramp 0  250n
 RRAMP  ib_ramp 0  100meg
-ICOMP  ib_comp 0  1u
+ICOMP  ib_comp 0  0.25u
 RCOMP  ib_comp 0  100meg
-VRSTS  vrst_src 0 0.30
-RRST   vrst_src vrst 2k
-CRST   vrst    0  2p
 
 * ----------------------------------------------------------------------------
-* Input, CSP-like source
+* CSP-like input
 * ----------------------------------------------------------------------------
-* Baseline 0.44 V. Hits rise in 10 ns and fall at the 0.45 V/us of the
-* constant-current discharge. The full-scale hit at 500 ns is held from
-* 620 ns, a second hit at 1500 ns arrives while HOLD is held off, and eight
-* hits from 3350 ns step the peak from 0.05 to 0.40 V above the baseline.
-VINS  in_src 0 PWL(0 0.44 500n 0.44 510n 0.80 740n 0.6965 745n 0.44
-+ 1500n 0.44 1510n 0.86 1740n 0.7565 1745n 0.44
-+ 3350n 0.44 3360n 0.490 3590n 0.3865 3595n 0.44
-+ 3750n 0.44 3760n 0.540 3990n 0.4365 3995n 0.44
-+ 4150n 0.44 4160n 0.590 4390n 0.4865 4395n 0.44
-+ 4550n 0.44 4560n 0.640 4790n 0.5365 4795n 0.44
-+ 4950n 0.44 4960n 0.690 5190n 0.5865 5195n 0.44
-+ 5350n 0.44 5360n 0.740 5590n 0.6365 5595n 0.44
-+ 5750n 0.44 5760n 0.790 5990n 0.6865 5995n 0.44
-+ 6150n 0.44 6160n 0.840 6390n 0.7365 6395n 0.44)
+* The hit of height amp rises 90 % in 10 ns and peaks 30 ns after th, then
+* returns at the 150 ns small-signal rate of the CSP, at most 0.45 V/us. A
+* second hit of full scale arrives late in the conversion, so the full ZERO
+* has to follow the CSP down, and the last ramp of IN tests the follow flag.
+VINS  in_src 0 PWL(0 0.44 {th} 0.44 {th+1n} {0.44+0.02*amp} {th+10n} {0.44+0.9*amp}
++ {th+20n} {0.44+0.98*amp} {th+30n} {0.44+amp} {th+30n+amp/rate} 0.44
++ 3012n 0.44 3013n 0.4472 3022n 0.764 3032n 0.7928 3042n 0.80 3842n 0.44
++ {tf} 0.44 {tf+100n} 0.80 {tf+200n} 0.80 {tf+600n} 0.62)
 RIN   in_src in 10k
 CIN   in     0  0.2p
 
 * ----------------------------------------------------------------------------
-* Controls on the 10 ns clock grid
+* Controls on the 10 ns grid
 * ----------------------------------------------------------------------------
-* Start-up reset to 40 ns, RAMP_RST to 80 ns, RAMP_EN 80 to 110 ns, idle hold
-* resets in the cycles at 150, 230, 310 and 390 ns, HOLD held off from 620 ns
-* for 2.56 us. Every step hit gets one reset cycle, four joint cycles and a
-* hold-off 12 cycles after the hit.
-VHR   hr_src  0 PWL(0 {vddd} 40n {vddd} 40.2n 0
-+ 150n 0 150.2n {vddd} 160n {vddd} 160.2n 0
-+ 230n 0 230.2n {vddd} 240n {vddd} 240.2n 0
-+ 310n 0 310.2n {vddd} 320n {vddd} 320.2n 0
-+ 390n 0 390.2n {vddd} 400n {vddd} 400.2n 0
-+ 3200n 0 3200.2n {vddd} 3210n {vddd} 3210.2n 0
-+ 3600n 0 3600.2n {vddd} 3610n {vddd} 3610.2n 0
-+ 4000n 0 4000.2n {vddd} 4010n {vddd} 4010.2n 0
-+ 4400n 0 4400.2n {vddd} 4410n {vddd} 4410.2n 0
-+ 4800n 0 4800.2n {vddd} 4810n {vddd} 4810.2n 0
-+ 5200n 0 5200.2n {vddd} 5210n {vddd} 5210.2n 0
-+ 5600n 0 5600.2n {vddd} 5610n {vddd} 5610.2n 0
-+ 6000n 0 6000.2n {vddd} 6010n {vddd} 6010.2n 0)
-VHO   ho_src  0 PWL(0 0 40n 0 40.2n {vddd}
-+ 150n {vddd} 150.2n 0 160n 0 160.2n {vddd}
-+ 230n {vddd} 230.2n 0 240n 0 240.2n {vddd}
-+ 310n {vddd} 310.2n 0 320n 0 320.2n {vddd}
-+ 390n {vddd} 390.2n 0 400n 0 400.2n {vddd}
-+ 620n {vddd} 620.2n 0
-+ 3210n 0 3210.2n {vddd} 3470n {vddd} 3470.2n 0
-+ 3610n 0 3610.2n {vddd} 3870n {vddd} 3870.2n 0
-+ 4010n 0 4010.2n {vddd} 4270n {vddd} 4270.2n 0
-+ 4410n 0 4410.2n {vddd} 4670n {vddd} 4670.2n 0
-+ 4810n 0 4810.2n {vddd} 5070n {vddd} 5070.2n 0
-+ 5210n 0 5210.2n {vddd} 5470n {vddd} 5470.2n 0
-+ 5610n 0 5610.2n {vddd} 5870n {vddd} 5870.2n 0
-+ 6010n 0 6010.2n {vddd} 6270n {vddd} 6270.2n 0)
-VRR   rr_src  0 PWL(0 {vddd} 80n {vddd} 80.2n 0
-+ 3200n 0 3200.2n {vddd} 3250n {vddd} 3250.2n 0
-+ 3600n 0 3600.2n {vddd} 3650n {vddd} 3650.2n 0
-+ 4000n 0 4000.2n {vddd} 4050n {vddd} 4050.2n 0
-+ 4400n 0 4400.2n {vddd} 4450n {vddd} 4450.2n 0
-+ 4800n 0 4800.2n {vddd} 4850n {vddd} 4850.2n 0
-+ 5200n 0 5200.2n {vddd} 5250n {vddd} 5250.2n 0
-+ 5600n 0 5600.2n {vddd} 5650n {vddd} 5650.2n 0
-+ 6000n 0 6000.2n {vddd} 6050n {vddd} 6050.2n 0)
-VRE   re_src  0 PWL(0 0 80n 0 80.2n {vddd} 110n {vddd} 110.2n 0)
-VREB  reb_src 0 PWL(0 {vddd} 80n {vddd} 80.2n 0 110n 0 110.2n {vddd})
+* Every threshold is set the same way: RAMP_RST opens, three ramp steps,
+* four watch cycles, then ARM. The hit at th is detected in IDLE, WAIT_PEAK
+* starts at tw and CONVERT at tc, and the full ZERO after DONE discharges for
+* 100 cycles and settles for 40 with RAMP joined. Two short joins follow.
+VTR   tr_src  0 PWL(0 {vddd} {tw} {vddd} {tw+0.2n} 0 {tz} 0 {tz+0.2n} {vddd})
+VARM  arm_src 0 PWL(0 0 100n 0 100.2n {vddd} {tw} {vddd} {tw+0.2n} 0
++ {tzo+80n} 0 {tzo+80.2n} {vddd} {tj1} {vddd} {tj1+0.2n} 0
++ {to1+80n} 0 {to1+80.2n} {vddd} {tj2} {vddd} {tj2+0.2n} 0
++ {to2+80n} 0 {to2+80.2n} {vddd} {tf} {vddd} {tf+0.2n} 0)
+VDIS  dis_src 0 PWL(0 0 {tz} 0 {tz+0.2n} {vddd} {tzd} {vddd} {tzd+0.2n} 0)
+VHO   ho_src  0 PWL(0 {vddd} {tc} {vddd} {tc+0.2n} 0 {tz} 0 {tz+0.2n} {vddd})
+VRR   rr_src  0 PWL(0 {vddd} 20n {vddd} 20.2n 0
++ {tz} 0 {tz+0.2n} {vddd} {tzo} {vddd} {tzo+0.2n} 0
++ {tj1} 0 {tj1+0.2n} {vddd} {to1} {vddd} {to1+0.2n} 0
++ {tj2} 0 {tj2+0.2n} {vddd} {to2} {vddd} {to2+0.2n} 0)
+VRE   re_src  0 PWL(0 0 30n 0 30.2n {vddd} 60n {vddd} 60.2n 0
++ {tc} 0 {tc+0.2n} {vddd} {td} {vddd} {td+0.2n} 0
++ {tzo+10n} 0 {tzo+10.2n} {vddd} {tzo+40n} {vddd} {tzo+40.2n} 0
++ {to1+10n} 0 {to1+10.2n} {vddd} {to1+40n} {vddd} {to1+40.2n} 0
++ {to2+10n} 0 {to2+10.2n} {vddd} {to2+40n} {vddd} {to2+40.2n} 0)
 
-XBHR  hold_rst   hr_src  vddd 0 sg13g2_buf_1
+XBTR  track      tr_src  vddd 0 sg13g2_buf_1
+XBARM arm        arm_src vddd 0 sg13g2_buf_1
+XBDIS discharge  dis_src vddd 0 sg13g2_buf_1
 XBHO  hold_off_b ho_src  vddd 0 sg13g2_buf_1
 XBRR  ramp_rst   rr_src  vddd 0 sg13g2_buf_1
 XBRE  ramp_en    re_src  vddd 0 sg13g2_buf_1
-XBREB ramp_en_b  reb_src vddd 0 sg13g2_buf_1
+XIRE  ramp_en_b  ramp_en vddd 0 sg13g2_inv_1
 
-* Comparator clock, 100 MHz through the source impedance
-VCLK  clk_src 0 PULSE(0 {vddd} 5n 200p 200p 4.8n 10n)
-RCLK  clk_src clk_in 1k
+* ----------------------------------------------------------------------------
+* Comparator clock
+* ----------------------------------------------------------------------------
+* The clock runs in the steps, watch cycles, IDLE and WAIT_PEAK. It stops
+* for the conversion after 5 cycles, because its input gate current is the
+* same clocked or not and its own drift is judged in the comparator bench.
+* It also runs in the first two cycles of each join, so that the deliberate
+* offset sets the comparator output while ARM is low. The enable changes in
+* the low half of the clock to avoid a runt pulse.
+VEN   clk_en 0 PWL(0 0 32n 0 32.2n 1 {tc+52n} 1 {tc+52.2n} 0
++ {tzo+12n} 0 {tzo+12.2n} 1 {tj1+22n} 1 {tj1+22.2n} 0
++ {to1+12n} 0 {to1+12.2n} 1 {tj2+22n} 1 {tj2+22.2n} 0
++ {to2+12n} 0 {to2+12.2n} 1 {tf+2n} 1 {tf+2.2n} 0)
+VCLK  clk_raw  0 PULSE(0 {vddd} 5n 200p 200p 4.8n 10n)
+BCLK  clk_gate 0 V = v(clk_raw) * v(clk_en)
+RCLK  clk_gate clk_in 1k
 XBCLK clk clk_in vddd 0 sg13g2_buf_2
+
+* Deliberate comparator offset, +vos in the first join and -vos in the second
+VOS   ramp_cmp ramp PWL(0 0 {tj1} 0 {tj1+0.2n} {vos} {to1} {vos} {to1+0.2n} 0
++ {tj2} 0 {tj2+0.2n} {-vos} {to2} {-vos} {to2+0.2n} 0)
 
 * ----------------------------------------------------------------------------
 * Blocks
 * ----------------------------------------------------------------------------
-XPDH  in hold hold_rst hold_off_b vrst ib_pdh vdda 0 pdh
+XPDH  in hold follow track arm cmp_out discharge hold_off_b ib_pdh
++     vdda_pdh vddd_pdh 0 pdh
 XRAMP ramp hold ramp_rst ramp_en ramp_en_b ib_ramp vdda 0 ramp
-XCMP  hold ramp clk cmp_out ib_comp vdda 0 comparator
-CCMPO cmp_out 0 2f
-Cw_hold hold 0 6f
-Cw_ramp ramp 0 6f
+XCMP  hold ramp_cmp clk cmp_out ib_comp vdda 0 comparator
+
+Cw_hold   hold    0 6f
+Cw_ramp   ramp    0 6f
+Cw_comp   cmp_out 0 3f
+Cw_follow follow  0 3f
 
 .control
 set num_threads=1
 let lsb = 1.406m
-save v(in) v(hold) v(ramp)
-tran 0.1n 6400n
 
-* Resample on a 0.1 ns grid so that windows are index ranges
-linearize v(in) v(hold) v(ramp)
-let gap = v(ramp) - v(hold)
+* ----------------------------------------------------------------------------
+* Hits of 6, 30 and 300 mV, then the full-scale sequence
+* ----------------------------------------------------------------------------
+set smin = 1e9
+set smax = -1e9
+set margin = 1e9
+set serr = 0
+foreach amp 0.006 0.03 0.3 0.42
+  alterparam amp = $amp
+  reset
+  save v(in) v(hold) v(ramp) v(follow) v(cmp_out) v(vddd) i(vpdha) i(vpdhd)
+  if $amp < 0.4
+    tran 0.1n 500n
+  else
+    tran 0.1n 5800n
+  end
+  linearize v(in) v(hold) v(ramp) v(follow) v(cmp_out) v(vddd) i(vpdha) i(vpdhd)
+  let vdd = v(vddd)[0]
+  let vdl = 0.5*vdd
+  let gap = v(ramp) - v(hold)
+  let track = v(hold)[0]
 
-* Zeroing: creep of HOLD after RAMP_RST opens, and the ramp sample error
-let creep_lsb = (v(hold)[1480] - v(hold)[795])/lsb
-let sample_lsb = (v(ramp)[795] - v(hold)[795])/lsb
-let threshold_lsb = (v(ramp)[1400] - v(hold)[1400])/lsb
+  * held level against the input peak, sampled 30 ns into CONVERT
+  let base = v(hold)[3010]
+  let inbase = v(in)[3010]
+  let peak = vecmax(v(in)[3020,4400])
+  let held = v(hold)[4700]
+  let step = 1000*((held - base) - (peak - inbase))
+  echo "diag amp $amp step_mv: $&step"
+  if $amp < 0.4
+    let old = $smin
+    if step < old
+      set smin = "$&step"
+    end
+    let old = $smax
+    if step > old
+      set smax = "$&step"
+    end
+  end
 
-* Idle margin, from one cycle after each reset to the next reset
-let g1 = vecmin(gap[1700,2295])
-let g2 = vecmin(gap[2500,3095])
-let g3 = vecmin(gap[3300,3895])
-let g4 = vecmin(gap[4100,4995])
-let idle_margin_lsb = min(min(g1, g2), min(g3, g4))/lsb
+  * comparator and follow flag after the hit
+  let tcomp = vecmin(time + 1*(1 - (time gt 302n)*(v(cmp_out) gt vdl)))
+  let tfall = vecmin(time + 1*(1 - (time gt 302n)*(v(follow) lt vdl)))
+  let dcomp = (tcomp - 302n)*1e9
+  let dfall = (tfall - tcomp)*1e9
+  echo "diag amp $amp comp_after_hit_ns: $&dcomp"
+  echo "diag amp $amp follow_fall_after_comp_ns: $&dfall"
 
-* Full-scale peak and droop
-let in_peak = vecmax(v(in)[5000,6200])
-let peak_error_lsb = (v(hold)[6250] - in_peak)/lsb
-let droop_lsb = abs(v(hold)[31790] - v(hold)[6250])/lsb
+  * idle margins, HOLD below the threshold with a static input
+  let m1 = vecmin(gap[1100,3000])/lsb
+  let old = $margin
+  if m1 < old
+    set margin = "$&m1"
+  end
+  if $amp > 0.4
+    let m2 = vecmin(gap[45300,47100])/lsb
+    let m3 = vecmin(gap[48800,51100])/lsb
+    let m4 = vecmin(gap[52800,55100])/lsb
+    echo "diag idle margins_lsb: $&m1 $&m2 $&m3 $&m4"
+    let mm = min(min(m1, m2), min(m3, m4))
+    let old = $margin
+    if mm < old
+      set margin = "$&mm"
+    end
+    let fidle = vecmin(v(follow)[45300,55000])/vdd
+    echo "diag follow_min_idle_vddd: $&fidle"
 
-* Held level against peak, eight steps
-let npk = 8
-let peak = vector(npk)
-let held = vector(npk)
-let k = 0
-while k < npk
-  let t0 = 33500 + 4000*k
-  let peak[k] = vecmax(v(in)[t0,t0+1190])
-  let held[k] = v(hold)[t0+1250]
-  let k = k + 1
+    * droop over 2.56 us held off, and the FB gate current
+    let droop = abs(v(hold)[30100] - v(hold)[4500])/lsb
+    set droop = "$&droop"
+
+    * full ZERO: follow flag in the discharge, settle with RAMP joined
+    let trise = vecmin(time + 1*(1 - (time gt 3040n)*(time lt 4040n)*(v(follow) gt vdl)))
+    let drise = (trise - 3040n)*1e9
+    let irise = floor(trise/0.1n) + 200
+    let fdis = vecmin(v(follow)[irise,40390])/vdd
+    echo "diag zero follow_rise_after_start_ns: $&drise"
+    echo "diag zero follow_min_after_rise_vddd: $&fdis"
+    let zerr = vector(41)
+    let j = 0
+    while j < 41
+      let zerr[j] = (v(hold)[40395 + 100*j] - track)/lsb
+      let j = j + 1
+    end
+    let msettle = 40
+    let j = 40
+    while j >= 0
+      if abs(zerr[j]) <= 0.25
+        let msettle = j
+      else
+        let j = -1
+      end
+      let j = j - 1
+    end
+    let zs = abs(zerr[20])
+    echo "diag zero settle_cycles: $&msettle"
+    echo "diag zero error_at_20_cycles_lsb: $&zs"
+
+    * short joins with the old threshold on RAMP, both offset signs
+    let nj = 8
+    let jerr1 = abs(v(hold)[47095 + 100*nj] - track)/lsb
+    let jerr2 = abs(v(hold)[51095 + 100*nj] - track)/lsb
+    echo "diag join plus error_lsb: $&jerr1"
+    echo "diag join minus error_lsb: $&jerr2"
+    let worst = max(zs, max(jerr1, jerr2))
+    set serr = "$&worst"
+
+    * follow flag when IN falls faster than the track sink
+    let tff = vecmin(time + 1*(1 - (time gt 5710n)*(v(follow) lt vdl)))
+    let dff = (tff - 5710n)*1e9
+    echo "diag follow_fall_after_input_fall_ns: $&dff"
+
+    * supply of the PDH while tracking
+    let isup = -1e6*mean(i(vpdha)[45300,47100] + i(vpdhd)[45300,47100])
+    echo "diag supply_ua: $&isup"
+  end
+  destroy all
 end
-let pmean = mean(peak)
-let hmean = mean(held)
-let gain = mean((peak - pmean)*(held - hmean))/mean((peak - pmean)*(peak - pmean))
-let resid = held - (hmean + gain*(peak - pmean))
-let held_inl_pct = 100*vecmax(abs(resid))/0.36
-let step_error_mv = (held - peak)*1000
 
-echo "idle_margin_lsb = $&idle_margin_lsb"
-echo "droop_lsb = $&droop_lsb"
-echo "diag creep_lsb: $&creep_lsb"
-echo "diag sample_lsb: $&sample_lsb"
-echo "diag threshold_lsb: $&threshold_lsb"
-echo "diag peak_error_lsb: $&peak_error_lsb"
-echo "diag held_gain: $&gain"
-echo "diag held_inl_pct: $&held_inl_pct"
-echo "diag step_error_mv: $&step_error_mv"
+let spread = $smax - $smin
+let margin = $margin
+let serr = $serr
+let droop = $droop
+echo "idle_margin_lsb = $&margin"
+echo "droop_lsb = $&droop"
+echo "sinkoff_spread_mv = $&spread"
+echo "sample_error_lsb = $&serr"
 .endc
 .end
