@@ -12,18 +12,18 @@ pdh testbench: tracking, thresholds, joins, held steps, droop and follow flag
 * ----------------------------------------------------------------------------
 * Sequence times
 * ----------------------------------------------------------------------------
-.param th  = 302n
-.param tw  = 320n
-.param tc  = 440n
-.param td  = 3030n
-.param tz  = 3040n
-.param tzd = 4040n
-.param tzo = 4440n
-.param tj1 = 4710n
-.param to1 = {tj1 + nj*10n}
-.param tj2 = {to1 + 320n}
-.param to2 = {tj2 + nj*10n}
-.param tf  = {to2 + 320n}
+.param th   = 302n
+.param tw   = {th + 40n}
+.param tc   = {tw + 120n}
+.param td   = {tc + 2590n}
+.param tz   = {td + 10n}
+.param tzd  = {tz + 1000n}
+.param tzo  = {tzd + 300n}
+.param tj1  = {tzo + 270n}
+.param to1  = {tj1 + nj*10n}
+.param tj2  = {to1 + 300n}
+.param to2  = {tj2 + nj*10n}
+.param tf   = {to2 + 300n}
 .param rate = {min(amp/150n, 0.45e6)}
 
 * ----------------------------------------------------------------------------
@@ -53,7 +53,7 @@ RCOMP  ib_comp 0  100meg
 * has to follow the CSP down, and the last ramp of IN tests the follow flag.
 VINS  in_src 0 PWL(0 0.44 {th} 0.44 {th+1n} {0.44+0.02*amp} {th+10n} {0.44+0.9*amp}
 + {th+20n} {0.44+0.98*amp} {th+30n} {0.44+amp} {th+30n+amp/rate} 0.44
-+ 3012n 0.44 3013n 0.4472 3022n 0.764 3032n 0.7928 3042n 0.80 3842n 0.44
++ {td-18n} 0.44 {td-17n} 0.4472 {td-8n} 0.764 {td+2n} 0.7928 {td+12n} 0.80 {td+812n} 0.44
 + {tf} 0.44 {tf+100n} 0.80 {tf+200n} 0.80 {tf+600n} 0.62)
 RIN   in_src in 10k
 CIN   in     0  0.2p
@@ -64,7 +64,10 @@ CIN   in     0  0.2p
 * Every threshold is set the same way: RAMP_RST opens, three ramp steps,
 * four watch cycles, then ARM. The hit at th is detected in IDLE, WAIT_PEAK
 * starts at tw and CONVERT at tc, and the full ZERO after DONE discharges for
-* 100 cycles and settles for 40 with RAMP joined. Two short joins follow.
+* 100 cycles and settles for 30 with RAMP joined. Two short joins follow.
+* WAIT_PEAK starts 4 cycles after the hit, one cycle after a comparator that
+* resolves within a cycle has seen the 6 mV hit cross the threshold. Until
+* then only COMP, gated by ARM, can turn the track sink off.
 VTR   tr_src  0 PWL(0 {vddd} {tw} {vddd} {tw+0.2n} 0 {tz} 0 {tz+0.2n} {vddd})
 VARM  arm_src 0 PWL(0 0 100n 0 100.2n {vddd} {tw} {vddd} {tw+0.2n} 0
 + {tzo+80n} 0 {tzo+80.2n} {vddd} {tj1} {vddd} {tj1+0.2n} 0
@@ -135,27 +138,37 @@ let lsb = 1.406m
 set smin = 1e9
 set smax = -1e9
 set margin = 1e9
-set serr = 0
 foreach amp 0.006 0.03 0.3 0.42
   alterparam amp = $amp
   reset
-  save v(in) v(hold) v(ramp) v(follow) v(cmp_out) v(vddd) i(vpdha) i(vpdhd)
+  save v(in) v(hold) v(ramp) v(follow) v(cmp_out) v(vddd) v(ramp_rst) v(discharge)
+  + v(hold_off_b) v(arm) i(vpdha) i(vpdhd)
   if $amp < 0.4
-    tran 0.1n 500n
+    tran 0.1n 560n 0 2n
   else
-    tran 0.1n 5800n
+    tran 0.1n 5900n 0 2n
   end
-  linearize v(in) v(hold) v(ramp) v(follow) v(cmp_out) v(vddd) i(vpdha) i(vpdhd)
+  linearize v(in) v(hold) v(ramp) v(follow) v(cmp_out) v(vddd) v(ramp_rst) v(discharge)
+  + v(hold_off_b) v(arm) i(vpdha) i(vpdhd)
   let vdd = v(vddd)[0]
   let vdl = 0.5*vdd
+  set vth = "$&vdl"
   let gap = v(ramp) - v(hold)
   let track = v(hold)[0]
+  let ith = 3020
 
-  * held level against the input peak, sampled 30 ns into CONVERT
-  let base = v(hold)[3010]
-  let inbase = v(in)[3010]
-  let peak = vecmax(v(in)[3020,4400])
-  let held = v(hold)[4700]
+  * held level against the input step, 30 ns into CONVERT
+  let tc = -1
+  meas tran tc when v(hold_off_b)=$vth fall=1
+  if tc < 0
+    echo "pdh: no CONVERT edge"
+    quit 1
+  end
+  let itc = floor(tc/0.1n)
+  let base = v(hold)[ith-10]
+  let inbase = v(in)[ith-10]
+  let peak = vecmax(v(in)[ith,itc])
+  let held = v(hold)[itc+300]
   let step = 1000*((held - base) - (peak - inbase))
   echo "diag amp $amp step_mv: $&step"
   if $amp < 0.4
@@ -170,51 +183,51 @@ foreach amp 0.006 0.03 0.3 0.42
   end
 
   * comparator and follow flag after the hit
-  let tcomp = vecmin(time + 1*(1 - (time gt 302n)*(v(cmp_out) gt vdl)))
-  let tfall = vecmin(time + 1*(1 - (time gt 302n)*(v(follow) lt vdl)))
+  let after = time gt 302n
+  let tcomp = vecmin(time + 1 - after*(v(cmp_out) gt vdl))
+  let tfall = vecmin(time + 1 - after*(v(follow) lt vdl))
   let dcomp = (tcomp - 302n)*1e9
   let dfall = (tfall - tcomp)*1e9
   echo "diag amp $amp comp_after_hit_ns: $&dcomp"
   echo "diag amp $amp follow_fall_after_comp_ns: $&dfall"
 
-  * idle margins, HOLD below the threshold with a static input
-  let m1 = vecmin(gap[1100,3000])/lsb
+  * idle margin before the hit
+  let m1 = vecmin(gap[1100,ith])/lsb
   let old = $margin
   if m1 < old
     set margin = "$&m1"
   end
-  if $amp > 0.4
-    let m2 = vecmin(gap[45300,47100])/lsb
-    let m3 = vecmin(gap[48800,51100])/lsb
-    let m4 = vecmin(gap[52800,55100])/lsb
-    echo "diag idle margins_lsb: $&m1 $&m2 $&m3 $&m4"
-    let mm = min(min(m1, m2), min(m3, m4))
-    let old = $margin
-    if mm < old
-      set margin = "$&mm"
-    end
-    let fidle = vecmin(v(follow)[45300,55000])/vdd
-    echo "diag follow_min_idle_vddd: $&fidle"
 
-    * droop over 2.56 us held off, and the FB gate current
-    let droop = abs(v(hold)[30100] - v(hold)[4500])/lsb
+  if $amp > 0.4
+    * droop over 2.56 us held off
+    let droop = abs(v(hold)[itc+25700] - v(hold)[itc+100])/lsb
     set droop = "$&droop"
 
-    * full ZERO: follow flag in the discharge, settle with RAMP joined
-    let trise = vecmin(time + 1*(1 - (time gt 3040n)*(time lt 4040n)*(v(follow) gt vdl)))
-    let drise = (trise - 3040n)*1e9
+    * full ZERO: follow flag in the discharge, then settle with RAMP joined
+    let tzd = -1
+    meas tran tzd when v(discharge)=$vth fall=1
+    let tz = -1
+    meas tran tz when v(discharge)=$vth rise=1
+    if tzd < 0
+      echo "pdh: no discharge edge"
+      quit 1
+    end
+    let izd = floor(tzd/0.1n)
+    let during = (time gt tz)*(time lt tzd)
+    let trise = vecmin(time + 1 - during*(v(follow) gt vdl))
+    let drise = (trise - tz)*1e9
     let irise = floor(trise/0.1n) + 200
-    let fdis = vecmin(v(follow)[irise,40390])/vdd
+    let fdis = vecmin(v(follow)[irise,izd-10])/vdd
     echo "diag zero follow_rise_after_start_ns: $&drise"
     echo "diag zero follow_min_after_rise_vddd: $&fdis"
-    let zerr = vector(41)
+    let zerr = vector(31)
     let j = 0
-    while j < 41
-      let zerr[j] = (v(hold)[40395 + 100*j] - track)/lsb
+    while j < 31
+      let zerr[j] = (v(hold)[izd - 5 + 100*j] - track)/lsb
       let j = j + 1
     end
-    let msettle = 40
-    let j = 40
+    let msettle = 30
+    let j = 30
     while j >= 0
       if abs(zerr[j]) <= 0.25
         let msettle = j
@@ -228,21 +241,54 @@ foreach amp 0.006 0.03 0.3 0.42
     echo "diag zero error_at_20_cycles_lsb: $&zs"
 
     * short joins with the old threshold on RAMP, both offset signs
-    let nj = 8
-    let jerr1 = abs(v(hold)[47095 + 100*nj] - track)/lsb
-    let jerr2 = abs(v(hold)[51095 + 100*nj] - track)/lsb
+    let tj1 = -1
+    let to1 = -1
+    let tj2 = -1
+    let to2 = -1
+    let tf = -1
+    meas tran tj1 when v(ramp_rst)=$vth rise=2
+    meas tran to1 when v(ramp_rst)=$vth fall=3
+    meas tran tj2 when v(ramp_rst)=$vth rise=3
+    meas tran to2 when v(ramp_rst)=$vth fall=4
+    meas tran tf when v(arm)=$vth fall=4
+    if tf < 0
+      echo "pdh: missing join edges"
+      quit 1
+    end
+    let jerr1 = abs(v(hold)[floor(to1/0.1n) - 5] - track)/lsb
+    let jerr2 = abs(v(hold)[floor(to2/0.1n) - 5] - track)/lsb
+    let jcyc = (to1 - tj1)/10n
+    echo "diag join cycles: $&jcyc"
     echo "diag join plus error_lsb: $&jerr1"
     echo "diag join minus error_lsb: $&jerr2"
     let worst = max(zs, max(jerr1, jerr2))
     set serr = "$&worst"
 
+    * idle margins after the ZERO and after each join
+    let tzo = -1
+    meas tran tzo when v(ramp_rst)=$vth fall=2
+    let m2 = vecmin(gap[floor(tzo/0.1n) + 900, floor(tj1/0.1n)])/lsb
+    let m3 = vecmin(gap[floor(to1/0.1n) + 900, floor(tj2/0.1n)])/lsb
+    let m4 = vecmin(gap[floor(to2/0.1n) + 900, floor(tf/0.1n)])/lsb
+    echo "diag idle margins_lsb: $&m1 $&m2 $&m3 $&m4"
+    let mm = min(min(m1, m2), min(m3, m4))
+    let old = $margin
+    if mm < old
+      set margin = "$&mm"
+    end
+    let fidle = vecmin(v(follow)[floor(tzo/0.1n) + 900, floor(tf/0.1n)])/vdd
+    echo "diag follow_min_tracking_vddd: $&fidle"
+
     * follow flag when IN falls faster than the track sink
-    let tff = vecmin(time + 1*(1 - (time gt 5710n)*(v(follow) lt vdl)))
-    let dff = (tff - 5710n)*1e9
+    let tdrop = tf + 200n
+    let tff = vecmin(time + 1 - (time gt tdrop)*(v(follow) lt vdl))
+    let dff = (tff - tdrop)*1e9
     echo "diag follow_fall_after_input_fall_ns: $&dff"
 
     * supply of the PDH while tracking
-    let isup = -1e6*mean(i(vpdha)[45300,47100] + i(vpdhd)[45300,47100])
+    let i0 = floor(tzo/0.1n) + 900
+    let i1 = floor(tj1/0.1n)
+    let isup = -1e6*mean(i(vpdha)[i0,i1] + i(vpdhd)[i0,i1])
     echo "diag supply_ua: $&isup"
   end
   destroy all
