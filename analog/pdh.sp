@@ -94,7 +94,10 @@ XMTO2  TRACK_OFF TRACK_EN VSS  VSS  sg13_lv_nmos w=0.3u l=0.13u ng=1
 * NDIS sits behind RDB so that the kick stays off NBIAS.
 XMDS1  DSNK  NDIS   VSS   VSS  sg13_lv_nmos w=2u   l=2u   ng=1  $ 2 x 1 uA
 XMDS2  DSNK  NDIS   VSS   VSS  sg13_lv_nmos w=2u   l=2u   ng=1
-XMDSW  HOLD  DISCHARGE DSNK VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ switch above the mirror, no charge from HOLD at turn-off
+* Two switches in series, because a single short switch with VSS on its
+* source leaks 0.4 nA from HOLD at the fast corner, half the droop budget.
+XMDSW1 HOLD  DISCHARGE DMID VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ above the mirror, so no charge from HOLD at turn-off
+XMDSW2 DMID  DISCHARGE DSNK VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 XRDB   NBIAS NDIS   VSS   rhigh w=0.5u l=50u                    $ about 150 kohm
 
 * ----------------------------------------------------------------------------
@@ -137,6 +140,7 @@ Cw_off    HOLD_OFF VSS 1f
 Cw_hold   HOLD     VSS 5f
 Cw_tsnk   TSNK     VSS 1f
 Cw_dsnk   DSNK     VSS 1f
+Cw_dmid   DMID     VSS 1f
 Cw_ten    TRACK_EN VSS 1f
 Cw_fsense FSENSE   VSS 1f
 Cw_folb   FOLLOW_B VSS 1f

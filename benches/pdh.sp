@@ -152,18 +152,20 @@ foreach amp 0.006 0.03 0.3 0.42
   + v(hold_off_b) v(arm) i(vpdha) i(vpdhd)
   let vdd = v(vddd)[0]
   let vdl = 0.5*vdd
-  set vth = "$&vdl"
   let gap = v(ramp) - v(hold)
   let track = v(hold)[0]
   let ith = 3020
 
-  * held level against the input step, 30 ns into CONVERT
-  let tc = -1
-  meas tran tc when v(hold_off_b)=$vth fall=1
-  if tc < 0
+  * control edges, each the first change after the one before
+  let rr = v(ramp_rst) gt vdl
+  let ar = v(arm) gt vdl
+  let tc = vecmin(time + 1 - (v(hold_off_b) lt vdl))
+  if tc > 1
     echo "pdh: no CONVERT edge"
     quit 1
   end
+
+  * held level against the input step, 30 ns into CONVERT
   let itc = floor(tc/0.1n)
   let base = v(hold)[ith-10]
   let inbase = v(in)[ith-10]
@@ -204,12 +206,16 @@ foreach amp 0.006 0.03 0.3 0.42
     set droop = "$&droop"
 
     * full ZERO: follow flag in the discharge, then settle with RAMP joined
-    let tzd = -1
-    meas tran tzd when v(discharge)=$vth fall=1
-    let tz = -1
-    meas tran tz when v(discharge)=$vth rise=1
-    if tzd < 0
-      echo "pdh: no discharge edge"
+    let tz = vecmin(time + 1 - (v(discharge) gt vdl))
+    let tzd = vecmin(time + 1 - (time gt tz)*(v(discharge) lt vdl))
+    let tzo = vecmin(time + 1 - (time gt tzd)*(1 - rr))
+    let tj1 = vecmin(time + 1 - (time gt tzo)*rr)
+    let to1 = vecmin(time + 1 - (time gt tj1)*(1 - rr))
+    let tj2 = vecmin(time + 1 - (time gt to1)*rr)
+    let to2 = vecmin(time + 1 - (time gt tj2)*(1 - rr))
+    let tf = vecmin(time + 1 - (time gt (to2 + 100n))*(1 - ar))
+    if tf > 1
+      echo "pdh: missing control edges"
       quit 1
     end
     let izd = floor(tzd/0.1n)
@@ -236,25 +242,13 @@ foreach amp 0.006 0.03 0.3 0.42
       end
       let j = j - 1
     end
-    let zs = abs(zerr[20])
+    let zs = abs(v(hold)[floor(tzo/0.1n) - 5] - track)/lsb
+    let z20 = abs(zerr[20])
     echo "diag zero settle_cycles: $&msettle"
-    echo "diag zero error_at_20_cycles_lsb: $&zs"
+    echo "diag zero error_at_20_cycles_lsb: $&z20"
+    echo "diag zero error_at_opening_lsb: $&zs"
 
     * short joins with the old threshold on RAMP, both offset signs
-    let tj1 = -1
-    let to1 = -1
-    let tj2 = -1
-    let to2 = -1
-    let tf = -1
-    meas tran tj1 when v(ramp_rst)=$vth rise=2
-    meas tran to1 when v(ramp_rst)=$vth fall=3
-    meas tran tj2 when v(ramp_rst)=$vth rise=3
-    meas tran to2 when v(ramp_rst)=$vth fall=4
-    meas tran tf when v(arm)=$vth fall=4
-    if tf < 0
-      echo "pdh: missing join edges"
-      quit 1
-    end
     let jerr1 = abs(v(hold)[floor(to1/0.1n) - 5] - track)/lsb
     let jerr2 = abs(v(hold)[floor(to2/0.1n) - 5] - track)/lsb
     let jcyc = (to1 - tj1)/10n
@@ -265,8 +259,6 @@ foreach amp 0.006 0.03 0.3 0.42
     set serr = "$&worst"
 
     * idle margins after the ZERO and after each join
-    let tzo = -1
-    meas tran tzo when v(ramp_rst)=$vth fall=2
     let m2 = vecmin(gap[floor(tzo/0.1n) + 900, floor(tj1/0.1n)])/lsb
     let m3 = vecmin(gap[floor(to1/0.1n) + 900, floor(tj2/0.1n)])/lsb
     let m4 = vecmin(gap[floor(to2/0.1n) + 900, floor(tf/0.1n)])/lsb
