@@ -10,7 +10,7 @@
 * ----------------------------------------------------------------------------
 XMPB  IB_PDH IB_PDH VDDA  VDDA sg13_lv_pmos w=2u   l=2u   ng=1  $ takes IB_PDH, 1 uA unit
 XMPC  VBN    IB_PDH VDDA  VDDA sg13_lv_pmos w=2u   l=2u   ng=1  $ 1 uA into the bias stack
-XMNV  VBN    VBN    NBIAS VSS  sg13_lv_nmos w=1u   l=2u   ng=1  $ narrow, lifts VBN so that X sits near 0.29 V
+XMNV  VBN    VBN    NBIAS VSS  sg13_lv_nmos w=1u   l=2u   ng=1  $ narrow, lifts VBN so that X sits near 0.19 V
 XMNB  NBIAS  NBIAS  VSS   VSS  sg13_lv_nmos w=2u   l=2u   ng=1  $ NMOS unit of the tail and the sinks
 XMT1  TAIL   NBIAS  VSS   VSS  sg13_lv_nmos w=2u   l=2u   ng=1  $ tail 3 x 1 uA, below the 4 uA buffer
 XMT2  TAIL   NBIAS  VSS   VSS  sg13_lv_nmos w=2u   l=2u   ng=1
@@ -104,7 +104,7 @@ XRDB   NBIAS NDIS   VSS   rhigh w=0.5u l=50u                    $ about 150 kohm
 * Follow flag
 * ----------------------------------------------------------------------------
 * XMFR copies XMO into a 50 nA reference, so FSENSE is high while the output
-* device carries more than half of the track current. FSENSE swings rail to
+* device carries more than a third of the track current. FSENSE swings rail to
 * rail, so the reference stack has its own gate line behind RFB and its kick
 * decays there instead of on NBIAS.
 XMFR   FSENSE G1     SRC   VDDA sg13_lv_pmos w=2u   l=0.18u ng=1 $ replica of XMO

@@ -7,7 +7,7 @@ pdh testbench: tracking, thresholds, joins, held steps, droop and follow flag
 
 .param amp   = 0.42
 .param nj    = 8
-.param vos   = 2m
+.param vos   = 5m
 
 * ----------------------------------------------------------------------------
 * Sequence times
@@ -62,9 +62,8 @@ CIN   in     0  0.2p
 * Controls on the 10 ns grid
 * ----------------------------------------------------------------------------
 * Every threshold is set the same way: RAMP_RST opens, three ramp steps,
-* four watch cycles, then ARM. The hit at th is detected in IDLE, WAIT_PEAK
-* starts at tw and CONVERT at tc, and the full ZERO after DONE discharges for
-* 100 cycles and settles for 30 with RAMP joined. Two short joins follow.
+* four watch cycles, then ARM. The full ZERO after DONE discharges for 100
+* cycles and settles for 30 with RAMP joined, and two short joins follow.
 * WAIT_PEAK starts 4 cycles after the hit, one cycle after a comparator that
 * resolves within a cycle has seen the 6 mV hit cross the threshold. Until
 * then only COMP, gated by ARM, can turn the track sink off.
@@ -99,12 +98,12 @@ XIRE  ramp_en_b  ramp_en vddd 0 sg13g2_inv_1
 * The clock runs in the steps, watch cycles, IDLE and WAIT_PEAK. It stops
 * for the conversion after 5 cycles, because its input gate current is the
 * same clocked or not and its own drift is judged in the comparator bench.
-* It also runs in the first two cycles of each join, so that the deliberate
+* It also runs in the first five cycles of each join, so that the deliberate
 * offset sets the comparator output while ARM is low. The enable changes in
 * the low half of the clock to avoid a runt pulse.
 VEN   clk_en 0 PWL(0 0 32n 0 32.2n 1 {tc+52n} 1 {tc+52.2n} 0
-+ {tzo+12n} 0 {tzo+12.2n} 1 {tj1+22n} 1 {tj1+22.2n} 0
-+ {to1+12n} 0 {to1+12.2n} 1 {tj2+22n} 1 {tj2+22.2n} 0
++ {tzo+12n} 0 {tzo+12.2n} 1 {tj1+52n} 1 {tj1+52.2n} 0
++ {to1+12n} 0 {to1+12.2n} 1 {tj2+52n} 1 {tj2+52.2n} 0
 + {to2+12n} 0 {to2+12.2n} 1 {tf+2n} 1 {tf+2.2n} 0)
 VCLK  clk_raw  0 PULSE(0 {vddd} 5n 200p 200p 4.8n 10n)
 BCLK  clk_gate 0 V = v(clk_raw) * v(clk_en)
@@ -255,6 +254,9 @@ foreach amp 0.006 0.03 0.3 0.42
     echo "diag join cycles: $&jcyc"
     echo "diag join plus error_lsb: $&jerr1"
     echo "diag join minus error_lsb: $&jerr2"
+    let c1 = v(cmp_out)[floor(to1/0.1n) - 5]/vdd
+    let c2 = v(cmp_out)[floor(to2/0.1n) - 5]/vdd
+    echo "diag join comparator output_vdda: $&c1 $&c2"
     let worst = max(zs, max(jerr1, jerr2))
     set serr = "$&worst"
 
