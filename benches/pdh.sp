@@ -7,7 +7,7 @@ pdh testbench: tracking, thresholds, joins, held steps, droop and follow flag
 
 .param amp   = 0.42
 .param nj    = 8
-.param vos   = 5m
+.param vos   = 10m
 
 * ----------------------------------------------------------------------------
 * Sequence times
