@@ -8,7 +8,7 @@ comwilk held-voltage linearity, high gain
 .param range_level = 0
 .param charge      = 500
 .param clock_on    = 1
-.param settle      = 20
+.param settle      = 30
 
 .control
 set num_threads=1

@@ -8,7 +8,7 @@ comwilk held-voltage linearity, low gain
 .param range_level = 1
 .param charge      = 2000
 .param clock_on    = 1
-.param settle      = 20
+.param settle      = 30
 
 .control
 set num_threads=1

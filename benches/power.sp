@@ -10,7 +10,7 @@ comwilk analog power at a 100 kHz hit rate
 .include $ROOT/analog/afe.sp
 .include $ROOT/analog/channel.sp
 .model wilkinson_logic d_cosim simulation="$ROOT/build/cosim/wilkinson_cosim.so"
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-3
 
 .param qe     = 1.602176634e-19
 .param width  = 4n

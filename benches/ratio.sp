@@ -8,7 +8,7 @@ comwilk gain ratio of the two ranges
 .param range_level = 0
 .param charge      = 6000
 .param clock_on    = 1
-.param settle      = 20
+.param settle      = 30
 
 * Four charges from a fifth to four fifths of full scale in each range, the
 * low-gain ones four times the high-gain ones.

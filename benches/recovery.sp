@@ -13,7 +13,7 @@ comwilk recovery after a full-scale hit
 .param range_level = 0
 .param charge      = 30000
 .param clock_on    = 0
-.param settle      = 20
+.param settle      = 30
 .csparam t_hit = {t_hit}
 
 .control

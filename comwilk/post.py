@@ -56,14 +56,17 @@ def post_channel(folder, arguments):
 
 
 # Re-arm after a full-scale hit, in cycles of 10 ns: detection, then WAIT_PEAK
-# 12, CONVERT 256, DONE 1 and the full ZERO 127. The re-zero window of 512
-# cycles starts with that ZERO, and each re-zero takes 13 cycles after 32 idle
-# ones, or after 256 once the window has passed.
+# 12, CONVERT 256, DONE 1 and the full ZERO (discharge 100, settle 30, steps 3,
+# watch 4). The re-zero window of 512 cycles starts with that ZERO, and each
+# short ZERO (join 8, steps 3, watch 4) follows 32 idle cycles, or 256 once
+# the window has passed.
 CYCLE = 10e-9
-REARM_DELAY = (1.5 + 12 + 256 + 1 + 127) * CYCLE
-REZERO_FAST = (32 + 13) * CYCLE
-REZERO_WINDOW = (512 - 127) * CYCLE
-REZERO_SLOW = (256 + 13) * CYCLE
+FULL_ZERO = 100 + 30 + 3 + 4
+SHORT_ZERO = 8 + 3 + 4
+REARM_DELAY = (1.5 + 12 + 256 + 1 + FULL_ZERO) * CYCLE
+REZERO_FAST = (32 + SHORT_ZERO) * CYCLE
+REZERO_WINDOW = (512 - FULL_ZERO) * CYCLE
+REZERO_SLOW = (256 + SHORT_ZERO) * CYCLE
 RECOVERY_DELAY = 8e-6
 
 
