@@ -1,70 +1,89 @@
 * ----------------------------------------------------------------------------
-* comparator.sp  folded-cascode preamplifier, StrongARM latch, NAND latch
+* comparator.sp  auto-zeroed three-stage preamplifier and StrongARM latch
 * ----------------------------------------------------------------------------
 
-.subckt comparator INP INN CLK OUT IB_COMP VDDA VSS
+.subckt comparator INP INN CLK AZ OUT IB_COMP VDDA VSS
 
 * ----------------------------------------------------------------------------
 * Bias
 * ----------------------------------------------------------------------------
-XMPD   IB_COMP IB_COMP VDDA  VDDA sg13_lv_pmos w=1u    l=8u     $ takes IB_COMP, 0.25 uA unit
-XMPB   nbias   IB_COMP VDDA  VDDA sg13_lv_pmos w=0.5u  l=8u     $ half unit, only sets a gate voltage
-XMNB   nbias   nbias   VSS   VSS  sg13_lv_nmos w=1u    l=8u     $ long, so the tails ignore the common mode
-XMPV   vcp     vcp     VDDA  VDDA sg13_lv_pmos w=0.25u l=4u     $ narrow, sets vcp so the folding nodes sit 0.15 V below VDDA
-XMNV   vcp     nbias   VSS   VSS  sg13_lv_nmos w=1u    l=8u     $ half unit for the cascode bias
-XMT1   tail    nbias   VSS   VSS  sg13_lv_nmos w=2u    l=8u     $ first-stage tail, 3 x 0.25 uA
-XMT2   tail    nbias   VSS   VSS  sg13_lv_nmos w=2u    l=8u
-XMT3   tail    nbias   VSS   VSS  sg13_lv_nmos w=2u    l=8u
-XMT5   tail2   nbias   VSS   VSS  sg13_lv_nmos w=2u    l=8u     $ second-stage tail, 2 x 0.25 uA
-XMT6   tail2   nbias   VSS   VSS  sg13_lv_nmos w=2u    l=8u
+XMPD   IB_COMP IB_COMP VDDA  VDDA sg13_lv_pmos w=1u    l=4u     $ takes IB_COMP, 0.25 uA unit
+* VG is the trip point of a self-biased inverter, which rises with VDDA by
+* about half the supply step. At the slow corner it stays low enough for the
+* NMOS switches to close, and at the fast corner, hot, high enough that no
+* storage node falls within 0.3 V of VSS, where the off switches leak.
+XMRP   vg      vg      VDDA  VDDA sg13_lv_pmos w=0.15u l=4u     $ 0.45, 0.50 and 0.56 V at slow, typical and fast
+XMRN   vg      vg      VSS   VSS  sg13_lv_nmos w=0.15u l=10u    $ 0.1 to 0.5 uA over the corners
+XMPB   nbias   IB_COMP VDDA  VDDA sg13_lv_pmos w=1u    l=4u
+XMNB   nbias   nbias   VSS   VSS  sg13_lv_nmos w=1u    l=8u     $ tail reference
+XCG    vg      VSS     cap_cmim w=6u   l=6u                     $ 55 fF, takes the switch charge when AZ falls
 
 * ----------------------------------------------------------------------------
-* First stage
+* Input capacitors and zeroing switches
 * ----------------------------------------------------------------------------
-* Each folding node gets more current than the whole tail, so the input
-* drains stay near VDDA for any input difference and the pair never leaves
-* saturation. A pair in triode draws gate charge and tunnelling current from
-* HOLD and RAMP, which are both floating.
-* The pair gives about 2 mV rms of the 3.4 mV offset at 8 um2. The 0.5 mV
-* budget needs about 180 um2 a device, whose gate current and charge HOLD
-* cannot carry; the offset row stays open for an auto-zeroed preamplifier.
-XMI1   f1      INP     tail  VSS  sg13_lv_nmos w=4u    l=2u     $ 8 um2, gate load on RAMP stays near 2% of Cramp
-XMI2   f2      INN     tail  VSS  sg13_lv_nmos w=4u    l=2u
-XMF1   f1      IB_COMP VDDA  VDDA sg13_lv_pmos w=1u    l=8u     $ folding source, 4 x 0.25 uA, above the 0.75 uA tail
-XMF2   f1      IB_COMP VDDA  VDDA sg13_lv_pmos w=1u    l=8u
-XMF3   f1      IB_COMP VDDA  VDDA sg13_lv_pmos w=1u    l=8u
-XMF4   f1      IB_COMP VDDA  VDDA sg13_lv_pmos w=1u    l=8u
-XMF5   f2      IB_COMP VDDA  VDDA sg13_lv_pmos w=1u    l=8u
-XMF6   f2      IB_COMP VDDA  VDDA sg13_lv_pmos w=1u    l=8u
-XMF7   f2      IB_COMP VDDA  VDDA sg13_lv_pmos w=1u    l=8u
-XMF8   f2      IB_COMP VDDA  VDDA sg13_lv_pmos w=1u    l=8u
-XMC1   o1n     vcp     f1    VDDA sg13_lv_pmos w=2u    l=0.5u   $ wide for a low Vsg, keeps the latch kick off the input drains
-XMC2   o1p     vcp     f2    VDDA sg13_lv_pmos w=2u    l=0.5u
-XMLA1  o1n     o1n     lo1n  VSS  sg13_lv_nmos w=0.4u  l=10u    $ 0.4u/20u diode in strong inversion, gm below the pair's
-XMLB1  lo1n    o1n     VSS   VSS  sg13_lv_nmos w=0.4u  l=10u
-XMLA2  o1p     o1p     lo1p  VSS  sg13_lv_nmos w=0.4u  l=10u
-XMLB2  lo1p    o1p     VSS   VSS  sg13_lv_nmos w=0.4u  l=10u
-
-* The PDH loop is compensated for about 0.9 pF of comparator load on HOLD.
-* The capacitor provides it without gate current and without loading RAMP.
-XCH    INP     VSS     cap_cmim w=23u l=23u                     $ 0.8 pF on HOLD only
+* The first stage is zeroed at its input. While AZ is high both gates sit at
+* VG and the capacitors take the difference from HOLD and RAMP, so the input
+* common mode never reaches the pair. After AZ falls the gates follow the
+* inputs up to 0.42 V above VG, which the tail and the drains near VDDA allow.
+XCS1   g1      INP     cap_cmim w=8u   l=8u                     $ 97 fF, top plate on the gate
+XCS2   g2      INN     cap_cmim w=8u   l=8u
+XSZ1   g1      AZ      vg    VSS  sg13_lv_nmos w=0.3u  l=0.5u
+XSZ2   g2      AZ      vg    VSS  sg13_lv_nmos w=0.3u  l=0.5u
 
 * ----------------------------------------------------------------------------
-* Second stage
+* Stage 1
 * ----------------------------------------------------------------------------
-XMJ1   pren    o1p     tail2 VSS  sg13_lv_nmos w=2u    l=3u     $ 6 um2, small load on the first stage
-XMJ2   prep    o1n     tail2 VSS  sg13_lv_nmos w=2u    l=3u
-XMRJ1  pren    VSS     VDDA  VDDA sg13_lv_pmos w=0.15u l=8u     $ triode load, gain 3 to 5 with about 0.2 V drop
-XMRJ2  prep    VSS     VDDA  VDDA sg13_lv_pmos w=0.15u l=8u
-XCK1   prep    VSS     cap_cmim w=2u l=2u                       $ 6 fF limits the kick swing
-XCK2   pren    VSS     cap_cmim w=2u l=2u
+* Triode PMOS loads leave the drains about 0.2 V below VDDA and limit the
+* swing of a full input step to the tail current times their resistance. The
+* recovery after the WAIT_PEAK input is set mostly here, hence the larger tail.
+XMT1   tail1   nbias   VSS   VSS  sg13_lv_nmos w=3u    l=8u     $ 0.75 uA
+XMT2   tail1   nbias   VSS   VSS  sg13_lv_nmos w=3u    l=8u     $ 0.75 uA
+XMI1   a1      g1      tail1 VSS  sg13_lv_nmos w=3u    l=0.3u   $ narrow, its drain overlap is the largest leak on g1 at the fast corner
+XMI2   a2      g2      tail1 VSS  sg13_lv_nmos w=3u    l=0.3u
+XML1   a1      VSS     VDDA  VDDA sg13_lv_pmos w=0.15u l=2u     $ gain near 3, still in triode with the whole tail at the slow corner
+XML2   a2      VSS     VDDA  VDDA sg13_lv_pmos w=0.15u l=2u
+
+* ----------------------------------------------------------------------------
+* Stage 2
+* ----------------------------------------------------------------------------
+* Coupled directly to stage 1. Its own offset and that of stage 1 are stored
+* at the input of stage 3.
+XMT3   tail2   nbias   VSS   VSS  sg13_lv_nmos w=2u    l=8u     $ 0.5 uA
+XMT4   tail2   nbias   VSS   VSS  sg13_lv_nmos w=2u    l=8u     $ 0.5 uA
+XMJ1   c1      a1      tail2 VSS  sg13_lv_nmos w=1u    l=0.3u
+XMJ2   c2      a2      tail2 VSS  sg13_lv_nmos w=1u    l=0.3u
+XRL3   VDDA    c1      VSS   rhigh w=0.5u l=100u                  $ 300 kohm, linear, so a full input step moves c1 by 0.3 V at most
+XRL4   VDDA    c2      VSS   rhigh w=0.5u l=100u
+
+* ----------------------------------------------------------------------------
+* Stage 3
+* ----------------------------------------------------------------------------
+* Zeroed at its input like stage 1, so that the offsets of stages 1 and 2
+* are stored on XCC1 and XCC2. A PMOS switch to the output, near VDDA, leaked
+* enough at Vgs = 0 to move the stored voltage by 130 mV over a conversion.
+XCC1   e1      c1      cap_cmim w=5u   l=5u                     $ 38 fF, large against the gate current of XMH1
+XCC2   e2      c2      cap_cmim w=5u   l=5u
+XSZ3   e1      AZ      vg    VSS  sg13_lv_nmos w=0.3u  l=0.5u
+XSZ4   e2      AZ      vg    VSS  sg13_lv_nmos w=0.3u  l=0.5u
+XMT5   tail3   nbias   VSS   VSS  sg13_lv_nmos w=2u    l=8u     $ 0.5 uA
+XMT6   tail3   nbias   VSS   VSS  sg13_lv_nmos w=2u    l=8u     $ 0.5 uA
+XMH1   d1      e1      tail3 VSS  sg13_lv_nmos w=4u    l=0.3u
+XMH2   d2      e2      tail3 VSS  sg13_lv_nmos w=4u    l=0.3u
+XRL5   VDDA    d1      VSS   rhigh w=0.5u l=100u
+XRL6   VDDA    d2      VSS   rhigh w=0.5u l=100u
+
+* The latch inputs pull d1 and d2 down by about a third of a volt when CLK
+* rises. Without these capacitors the kick differs between the two sides by
+* more than the signal and the decision follows the mismatch of the kick.
+XCK1   d1      VSS     cap_cmim w=2u   l=2u                     $ 6 fF
+XCK2   d2      VSS     cap_cmim w=2u   l=2u
 
 * ----------------------------------------------------------------------------
 * StrongARM latch
 * ----------------------------------------------------------------------------
 XMS0   sa      CLK     VSS   VSS  sg13_lv_nmos w=0.5u  l=0.13u
-XMS1   xa      prep    sa    VSS  sg13_lv_nmos w=0.5u  l=2u     $ narrow for a small drain, offset divided by both stage gains
-XMS2   xb      pren    sa    VSS  sg13_lv_nmos w=0.5u  l=2u
+XMS1   xa      d2      sa    VSS  sg13_lv_nmos w=1u    l=0.5u
+XMS2   xb      d1      sa    VSS  sg13_lv_nmos w=1u    l=0.5u
 XMS3   sb      ob      xa    VSS  sg13_lv_nmos w=0.3u  l=0.13u
 XMS4   ob      sb      xb    VSS  sg13_lv_nmos w=0.3u  l=0.13u
 XMS5   sb      ob      VDDA  VDDA sg13_lv_pmos w=0.3u  l=0.13u
@@ -74,24 +93,23 @@ XMS8   ob      CLK     VDDA  VDDA sg13_lv_pmos w=0.3u  l=0.13u
 XMS9   xa      CLK     VDDA  VDDA sg13_lv_pmos w=0.3u  l=0.13u
 XMS10  xb      CLK     VDDA  VDDA sg13_lv_pmos w=0.3u  l=0.13u
 
-* Each dummy returns part of the channel charge that its input device draws
-* from the second stage when evaluation starts.
-XMK1   CLK     prep    CLK   VSS  sg13_lv_nmos w=0.3u  l=0.5u   $ 30% of XMS1
-XMK2   CLK     pren    CLK   VSS  sg13_lv_nmos w=0.3u  l=0.5u
-
-* buffers give the latch nodes a load that does not depend on its state
+* The NAND inputs load sb and ob by an amount that depends on the stored
+* state. The buffers keep that load off the latch, where it showed as 1 mV
+* of hysteresis at the input.
 XMB1   sbi     sb      VDDA  VDDA sg13_lv_pmos w=0.3u  l=0.13u
-XMB2   sbi     sb      VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XMB2   sbi     sb      VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u
 XMB3   sbb     sbi     VDDA  VDDA sg13_lv_pmos w=0.3u  l=0.13u
-XMB4   sbb     sbi     VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XMB4   sbb     sbi     VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u
 XMB5   obi     ob      VDDA  VDDA sg13_lv_pmos w=0.3u  l=0.13u
-XMB6   obi     ob      VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XMB6   obi     ob      VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u
 XMB7   obb     obi     VDDA  VDDA sg13_lv_pmos w=0.3u  l=0.13u
-XMB8   obb     obi     VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XMB8   obb     obi     VSS   VSS  sg13_lv_nmos w=0.15u l=0.13u
 
 * ----------------------------------------------------------------------------
 * NAND set-reset latch
 * ----------------------------------------------------------------------------
+* AZ clears the latch, so OUT is low during every join and at power-up, when
+* the operating point would otherwise leave the latch at its midpoint.
 XMQ1   q       sbb     VDDA  VDDA sg13_lv_pmos w=0.3u  l=0.13u
 XMQ2   q       qb      VDDA  VDDA sg13_lv_pmos w=0.3u  l=0.13u
 XMQ3   q       sbb     nq    VSS  sg13_lv_nmos w=0.3u  l=0.13u
@@ -100,6 +118,8 @@ XMQ5   qb      obb     VDDA  VDDA sg13_lv_pmos w=0.3u  l=0.13u
 XMQ6   qb      q       VDDA  VDDA sg13_lv_pmos w=0.3u  l=0.13u
 XMQ7   qb      obb     nqb   VSS  sg13_lv_nmos w=0.3u  l=0.13u
 XMQ8   nqb     q       VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XMQ9   q       AZ      VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u
+XMQ10  qb      VSS     VSS   VSS  sg13_lv_nmos w=0.3u  l=0.13u  $ load copy of XMQ9
 
 * output inverter, with a dummy on q so both latch nodes see the same load
 XMO1   OUT     qb      VDDA  VDDA sg13_lv_pmos w=1u    l=0.13u
@@ -110,20 +130,23 @@ XMO4   qdum    q       VSS   VSS  sg13_lv_nmos w=0.5u  l=0.13u
 * ----------------------------------------------------------------------------
 * Wire load estimates
 * ----------------------------------------------------------------------------
-Cw_tail  tail  VSS 2f
-Cw_tail2 tail2 VSS 1f
-Cw_f1    f1    VSS 1f
-Cw_f2    f2    VSS 1f
-Cw_o1n   o1n   VSS 2f
-Cw_o1p   o1p   VSS 2f
-Cw_pren  pren  VSS 2f
-Cw_prep  prep  VSS 2f
-Cw_sa    sa    VSS 1f
-Cw_xa    xa    VSS 1f
-Cw_xb    xb    VSS 1f
-Cw_sb    sb    VSS 1f
-Cw_ob    ob    VSS 1f
-Cw_q     q     VSS 1f
-Cw_qb    qb    VSS 1f
+Cw_g1    g1    VSS 1f
+Cw_g2    g2    VSS 1f
+Cw_tail1 tail1 VSS 1f
+Cw_a1    a1    VSS 1f
+Cw_a2    a2    VSS 1f
+Cw_c1    c1    VSS 2f                                           $ with the XCC1 bottom plate
+Cw_c2    c2    VSS 2f
+Cw_e1    e1    VSS 1f
+Cw_e2    e2    VSS 1f
+Cw_d1    d1    VSS 1f
+Cw_d2    d2    VSS 1f
+Cw_sa    sa    VSS 0.5f
+Cw_xa    xa    VSS 0.5f
+Cw_xb    xb    VSS 0.5f
+Cw_sb    sb    VSS 0.5f
+Cw_ob    ob    VSS 0.5f
+Cw_q     q     VSS 0.5f
+Cw_qb    qb    VSS 0.5f
 
 .ends comparator
