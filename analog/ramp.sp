@@ -31,7 +31,7 @@ XMD2  DMID   DMID      VSS  VSS  sg13_lv_nmos w=0.3u l=4u  ng=1    $ second diod
 * ----------------------------------------------------------------------------
 * Ramp capacitor and sample switch
 * ----------------------------------------------------------------------------
-XCR   RAMP       VSS        cap_cmim w=18.4u l=18.4u                  $ Cramp, about 0.49 pF
+XCR   RAMP       VSS        cap_cmim w=17.8u l=17.8u                  $ Cramp 0.48 pF, 1.02 LSB per cycle with its loads in the channel
 XMS   RAMP       RAMP_RST   HOLD VSS  sg13_lv_nmos w=2u   l=0.13u ng=1  $ RAMP within a fraction of an LSB of HOLD after four cycles at the slow corner
 
 * When the switch opens, about half of its channel charge leaves on each

@@ -40,10 +40,14 @@ Xchannel IN RANGE IBIAS CLK RST_N
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 VALID BUSY
 + VDDA VDDD 0 channel
 
-* Until the logic has evaluated, its outputs are low and HOLD and RAMP
-* float, so the operating point holds both at the baseline and the
-* transient releases them at once. The logic starts in reset.
+* Until the logic has evaluated, its outputs are low, so HOLD, RAMP and the
+* comparator's storage nodes float. The operating point holds them at
+* levels near their working ones and the transient releases them at once.
+* The logic starts in reset, which joins HOLD and RAMP and zeroes the
+* comparator.
 .ic v(xchannel.hold)=0.44 v(xchannel.ramp)=0.44
+.ic v(xchannel.xafe.xcomp.g1)=0.6 v(xchannel.xafe.xcomp.g2)=0.6
+.ic v(xchannel.xafe.xcomp.e1)=0.6 v(xchannel.xafe.xcomp.e2)=0.6
 
 Cl0 CODE0 0 10f
 Cl1 CODE1 0 10f

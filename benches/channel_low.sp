@@ -3,7 +3,7 @@ comwilk channel leaving reset in low gain
 * channel_low.sp  channel started with RANGE high
 * ----------------------------------------------------------------------------
 
-.param t_stop = 17u
+.param t_stop = 16.15u
 
 Vrange RANGE_SRC 0 {vddd}
 

@@ -3,7 +3,7 @@ comwilk short channel run
 * channel_short.sp  a few hits in high gain
 * ----------------------------------------------------------------------------
 
-.param t_stop = 8u
+.param t_stop = 6.5u
 
 Vrange RANGE_SRC 0 0
 

@@ -110,9 +110,10 @@ BCLK  clk_gate 0 V = v(clk_raw) * v(clk_en)
 RCLK  clk_gate clk_in 1k
 XBCLK clk clk_in vddd 0 sg13g2_buf_2
 
-* Deliberate comparator offset, +vos in the first join and -vos in the second
-VOS   ramp_cmp ramp PWL(0 0 {tj1} 0 {tj1+0.2n} {vos} {to1} {vos} {to1+0.2n} 0
-+ {tj2} 0 {tj2+0.2n} {-vos} {to2} {-vos} {to2+0.2n} 0)
+* Deliberate comparator offset, +vos from the first join and -vos from the
+* second. Each join stores it with the comparator's own offset, so it stays
+* applied until the next join.
+VOS   ramp_cmp ramp PWL(0 0 {tj1} 0 {tj1+0.2n} {vos} {tj2} {vos} {tj2+0.2n} {-vos})
 
 * ----------------------------------------------------------------------------
 * Blocks
@@ -120,7 +121,7 @@ VOS   ramp_cmp ramp PWL(0 0 {tj1} 0 {tj1+0.2n} {vos} {to1} {vos} {to1+0.2n} 0
 XPDH  in hold follow track arm cmp_out discharge hold_off_b ib_pdh
 +     vdda_pdh vddd_pdh 0 pdh
 XRAMP ramp hold ramp_rst ramp_en ramp_en_b ib_ramp vdda 0 ramp
-XCMP  hold ramp_cmp clk cmp_out ib_comp vdda 0 comparator
+XCMP  hold ramp_cmp clk ramp_rst cmp_out ib_comp vdda 0 comparator
 
 Cw_hold   hold    0 6f
 Cw_ramp   ramp    0 6f

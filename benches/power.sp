@@ -36,9 +36,12 @@ Xchannel IN RANGE IBIAS CLK RST_N
 + CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6 CODE7 VALID BUSY
 + VDDA VDDD 0 channel
 
-* Until the logic has evaluated, its outputs are low and HOLD and RAMP
-* float, so the operating point holds both at the baseline.
+* Until the logic has evaluated, its outputs are low, so HOLD, RAMP and the
+* comparator's storage nodes float. The operating point holds them at
+* levels near their working ones.
 .ic v(xchannel.hold)=0.44 v(xchannel.ramp)=0.44
+.ic v(xchannel.xafe.xcomp.g1)=0.6 v(xchannel.xafe.xcomp.g2)=0.6
+.ic v(xchannel.xafe.xcomp.e1)=0.6 v(xchannel.xafe.xcomp.e2)=0.6
 
 .save i(vdda) i(vibias) v(VDDA)
 

@@ -1,4 +1,4 @@
-ramp testbench: hold after a sample, then slope and linearity
+ramp testbench: hold after a sample, then slope and linearity, comparator as load
 * ----------------------------------------------------------------------------
 * ramp.sp  ramp hold drift, slope and linearity
 * ----------------------------------------------------------------------------
@@ -37,12 +37,23 @@ XBRE  ramp_en    re_src  vddd 0 sg13g2_buf_1
 XBREB ramp_en_b  reb_src vddd 0 sg13g2_buf_1
 
 * ----------------------------------------------------------------------------
-* Block
+* Comparator clock, running once RAMP_RST has opened
 * ----------------------------------------------------------------------------
-XRAMP ramp hold ramp_rst ramp_en ramp_en_b ib_ramp vdda 0 ramp
+VCLK  clk_src 0 PULSE(0 {vddd} 5n 200p 200p 4.8n 10n)
+RCLK  clk_src clk_in 1k
+XBCLK clk_buf clk_in vddd 0 sg13g2_buf_2
+VCEN  cen_src 0 PWL(0 0 56n 0 56.2n {vddd})
+RCEN  cen_src comp_en 1k
+XGCLK clk_comp clk_buf comp_en vddd 0 sg13g2_nor2b_1
 
-* Comparator input load estimate
-CCMPN ramp 0 5f
+* ----------------------------------------------------------------------------
+* Block and its comparator load
+* ----------------------------------------------------------------------------
+ICOMP ib_comp 0  0.25u
+RCOMP ib_comp 0  100meg
+XRAMP ramp hold ramp_rst ramp_en ramp_en_b ib_ramp vdda 0 ramp
+XCMP  hold ramp clk_comp ramp_rst cmp_out ib_comp vdda 0 comparator
+CCMPO cmp_out 0 3f
 
 .control
 set num_threads=1
