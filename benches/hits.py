@@ -21,21 +21,21 @@ EDGE = 0.5e-9
 # Placement follows the cycle counts of the logic at its default parameters
 # (full ZERO 137 cycles, short ZERO 15, re-zeros after 32 idle cycles for 512
 # cycles from a full ZERO, else after 256) and codes near 1.3 + Q / 120 e- in
-# high gain. Each hit meant to convert starts at least 100 ns inside an idle
-# gap, so that a code a few LSB off at another corner leaves it there.
+# high gain. Each hit meant to convert starts about 100 ns or more inside an
+# idle gap, so that a code a few LSB off at another corner leaves it there.
 CHANNEL = [
     (4.150, 8000, "join", "starts in the join of the first idle re-zero"),
     (5.850, 30000, "convert", "full scale, high gain"),
-    (10.000, 500, "convert", "lowest charge, 4.2 us after full scale"),
-    (12.005, 8000, "steps", "starts in the threshold steps of a re-zero"),
-    (13.550, 8000, "convert", "mid range"),
-    (15.185, 15000, "discharge", "late in the discharge of a full ZERO"),
-    (17.250, 2000, "convert", "small hit after the lost one"),
-    (30.550, 2000, "convert", "lowest charge, low gain, after the range settle"),
-    (32.250, 30000, "convert", "low gain"),
-    (34.520, 60000, "convert", "low gain, a larger hit follows in its conversion"),
-    (35.700, 100000, "conversion", "second hit during CONVERT"),
-    (37.350, 2000, "convert", "as soon as BUSY falls after the second hit"),
+    (10.060, 500, "convert", "lowest charge, 4.2 us after full scale"),
+    (12.075, 8000, "steps", "starts in the threshold steps of a re-zero"),
+    (13.665, 8000, "convert", "mid range"),
+    (15.301, 15000, "discharge", "late in the discharge of a full ZERO"),
+    (17.420, 2000, "convert", "small hit after the lost one"),
+    (30.805, 2000, "convert", "lowest charge, low gain, after the range settle"),
+    (32.565, 30000, "convert", "low gain"),
+    (34.890, 60000, "convert", "low gain, a larger hit follows in its conversion"),
+    (36.070, 100000, "conversion", "second hit during CONVERT"),
+    (37.795, 2000, "convert", "as soon as BUSY falls after the second hit"),
 ]
 
 CHANNEL_LOW = [

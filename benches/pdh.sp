@@ -7,7 +7,7 @@ pdh testbench: tracking, thresholds, joins, held steps, droop and follow flag
 
 .param amp   = 0.42
 .param nj    = 8
-.param vos   = 10m
+.param vos   = 3m
 
 * ----------------------------------------------------------------------------
 * Sequence times
@@ -110,10 +110,13 @@ BCLK  clk_gate 0 V = v(clk_raw) * v(clk_en)
 RCLK  clk_gate clk_in 1k
 XBCLK clk clk_in vddd 0 sg13g2_buf_2
 
-* Deliberate comparator offset, +vos from the first join and -vos from the
-* second. Each join stores it with the comparator's own offset, so it stays
-* applied until the next join.
-VOS   ramp_cmp ramp PWL(0 0 {tj1} 0 {tj1+0.2n} {vos} {tj2} {vos} {tj2+0.2n} {-vos})
+* Deliberate comparator offset, +vos in the first join and -vos in the
+* second. The comparator stores it with its own offset, so after each join
+* it sees HOLD against a threshold moved by vos. At 3 mV that leaves the
+* threshold above HOLD, and the idle cycles that follow stay as in the
+* channel.
+VOS   ramp_cmp ramp PWL(0 0 {tj1} 0 {tj1+0.2n} {vos} {to1} {vos} {to1+0.2n} 0
++ {tj2} 0 {tj2+0.2n} {-vos} {to2} {-vos} {to2+0.2n} 0)
 
 * ----------------------------------------------------------------------------
 * Blocks
