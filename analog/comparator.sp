@@ -27,8 +27,8 @@ XCG    vg      VSS     cap_cmim w=6u   l=6u                     $ 55 fF, takes t
 * inputs up to 0.42 V above VG, which the tail and the drains near VDDA allow.
 XCS1   g1      INP     cap_cmim w=8u   l=8u                     $ 97 fF, top plate on the gate
 XCS2   g2      INN     cap_cmim w=8u   l=8u
-XSZ1   g1      AZ      vg    VSS  sg13_lv_nmos w=0.3u  l=0.5u
-XSZ2   g2      AZ      vg    VSS  sg13_lv_nmos w=0.3u  l=0.5u
+XSZ1   g1      AZ      vg    VSS  sg13_lv_nmos w=0.15u l=0.5u
+XSZ2   g2      AZ      vg    VSS  sg13_lv_nmos w=0.15u l=0.5u
 
 * ----------------------------------------------------------------------------
 * Stage 1
@@ -52,29 +52,35 @@ XMT3   tail2   nbias   VSS   VSS  sg13_lv_nmos w=2u    l=8u     $ 0.5 uA
 XMT4   tail2   nbias   VSS   VSS  sg13_lv_nmos w=2u    l=8u     $ 0.5 uA
 XMJ1   c1      a1      tail2 VSS  sg13_lv_nmos w=1u    l=0.3u
 XMJ2   c2      a2      tail2 VSS  sg13_lv_nmos w=1u    l=0.3u
-XRL3   VDDA    c1      VSS   rhigh w=0.5u l=100u                  $ 300 kohm, linear, so a full input step moves c1 by 0.3 V at most
+XRL3   VDDA    c1      VSS   rhigh w=0.5u l=100u                  $ 300 kohm, linear, so a full input step moves c1 by 0.4 V at most
 XRL4   VDDA    c2      VSS   rhigh w=0.5u l=100u
 
 * ----------------------------------------------------------------------------
 * Stage 3
 * ----------------------------------------------------------------------------
-* Zeroed at its input like stage 1, so that the offsets of stages 1 and 2
-* are stored on XCC1 and XCC2. A PMOS switch to the output, near VDDA, leaked
-* enough at Vgs = 0 to move the stored voltage by 130 mV over a conversion.
+* Zeroed in unity gain while AZ is high, so its own offset and that of the
+* latch reach the input divided by the gain of all three stages. The offsets
+* of stages 1 and 2 are stored on XCC1 and XCC2 at the same time.
 XCC1   e1      c1      cap_cmim w=5u   l=5u                     $ 38 fF, large against the gate current of XMH1
 XCC2   e2      c2      cap_cmim w=5u   l=5u
-XSZ3   e1      AZ      vg    VSS  sg13_lv_nmos w=0.3u  l=0.5u
-XSZ4   e2      AZ      vg    VSS  sg13_lv_nmos w=0.3u  l=0.5u
+XSZ3   e1      AZ      d1    VSS  sg13_lv_nmos w=0.15u l=0.5u
+XSZ4   e2      AZ      d2    VSS  sg13_lv_nmos w=0.15u l=0.5u
 XMT5   tail3   nbias   VSS   VSS  sg13_lv_nmos w=2u    l=8u     $ 0.5 uA
 XMT6   tail3   nbias   VSS   VSS  sg13_lv_nmos w=2u    l=8u     $ 0.5 uA
 XMH1   d1      e1      tail3 VSS  sg13_lv_nmos w=4u    l=0.3u
 XMH2   d2      e2      tail3 VSS  sg13_lv_nmos w=4u    l=0.3u
-XRL5   VDDA    d1      VSS   rhigh w=0.5u l=100u
-XRL6   VDDA    d2      VSS   rhigh w=0.5u l=100u
+XRL5   top3    d1      VSS   rhigh w=0.5u l=100u
+XRL6   top3    d2      VSS   rhigh w=0.5u l=100u
 
-* The latch inputs pull d1 and d2 down by about a third of a volt when CLK
-* rises. Without these capacitors the kick differs between the two sides by
-* more than the signal and the decision follows the mismatch of the kick.
+* The loads hang from a PMOS diode that carries the whole tail, so d1 and d2
+* sit 0.4 to 0.65 V below VDDA. A StrongARM driven near VDDA starts with its
+* input pair in triode, and its offset over mismatch was 30 mV rms.
+XMPS   top3    top3    VDDA  VDDA sg13_lv_pmos w=4u    l=0.5u   $ common mode only, it carries no signal
+XCT3   top3    VSS     cap_cmim w=4u   l=4u                     $ 24 fF, holds top3 through the latch kick
+
+* The latch input pair kicks d1 and d2 by a few hundred millivolts when CLK
+* rises. These capacitors hold the kick down, and without them the offset
+* over mismatch grew from 0.32 to 0.54 mV rms.
 XCK1   d1      VSS     cap_cmim w=2u   l=2u                     $ 6 fF
 XCK2   d2      VSS     cap_cmim w=2u   l=2u
 

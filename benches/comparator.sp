@@ -57,12 +57,13 @@ let tstep = 50p
 * ----------------------------------------------------------------------------
 * Offset at 0.44 V, drift, recovery and current
 * ----------------------------------------------------------------------------
-* AZ for 10 cycles with the clock stopped, then 2.56 us of idle that starts
-* with a sweep of INP from 1.5 mV below INN to 1.5 mV above and back at
-* 0.1 mV a cycle. INP then sits 0.36 V above INN for 2.6 us and is stepped
+* AZ for 10 cycles with the clock stopped, then 2.56 us of idle. INP is
+* held 1.5 mV below INN for five cycles, because the first decisions after
+* AZ falls still see the stored state, and is then swept to 1.5 mV above INN
+* and back at 0.1 mV a cycle. INP then sits 0.36 V above INN for 2.6 us and is stepped
 * to 1 mV below INN 0.6 ns after a decision edge. Ten cycles later a second
 * sweep gives the offset after the full-scale input.
-alter @VP[pwl] = [ 0 0.44 107.5n 0.44 107.7n 0.4385 411n 0.4415 711n 0.4385 712n 0.44 2666n 0.44 2666.2n 0.80 5270.5n 0.80 5270.7n 0.439 5369.5n 0.439 5371n 0.4385 5671n 0.4415 5971n 0.4385 ]
+alter @VP[pwl] = [ 0 0.44 107.5n 0.44 107.7n 0.4385 160.5n 0.4385 460.5n 0.4415 760.5n 0.4385 761n 0.44 2666n 0.44 2666.2n 0.80 5270.5n 0.80 5270.7n 0.439 5369.5n 0.439 5371n 0.4385 5671n 0.4415 5971n 0.4385 ]
 tran 50p 5975n 0 100p
 
 * input capacitance with AZ low, from the charge of the full-scale step
@@ -75,11 +76,11 @@ let half = 0.5 * v(vddd)[0]
 let dif = v(inp) - v(inn)
 
 * trip points of both sweeps
-let t1u = vecmin(time + never * (1 - (v(out) gt half) * (time gt 112n) * (time lt 411n)))
-let t1d = vecmin(time + never * (1 - (v(out) lt half) * (time gt 411n) * (time lt 711n)))
+let t1u = vecmin(time + never * (1 - (v(out) gt half) * (time gt 161n) * (time lt 460.5n)))
+let t1d = vecmin(time + never * (1 - (v(out) lt half) * (time gt 460.5n) * (time lt 760.5n)))
 let t2u = vecmin(time + never * (1 - (v(out) gt half) * (time gt 5372n) * (time lt 5671n)))
 let t2d = vecmin(time + never * (1 - (v(out) lt half) * (time gt 5671n) * (time lt 5971n)))
-let start1 = vecmax(v(out) * (time gt 114n) * (time lt 116n))
+let start1 = vecmax(v(out) * (time gt 154n) * (time lt 156n))
 let start2 = vecmax(v(out) * (time gt 5374n) * (time lt 5376n))
 let ok1 = (t1u lt 1) * (t1d lt 1) * (start1 lt half)
 let ok2 = (t2u lt 1) * (t2d lt 1) * (start2 lt half)
@@ -153,7 +154,7 @@ echo "recovery_cycles = $&recovery_cycles"
 * supply current with OUT steady, and with OUT toggling at equal inputs
 let window = (time gt 2800n) * (time lt 5200n)
 let iddq_ua = -mean(i(VDDA) * window) / mean(window) * 1e6
-let window = (time gt 720n) * (time lt 2600n)
+let window = (time gt 770n) * (time lt 2600n)
 let iddq_toggling_ua = -mean(i(VDDA) * window) / mean(window) * 1e6
 echo "diag iddq_ua: $&iddq_ua"
 echo "diag iddq_toggling_ua: $&iddq_toggling_ua"
@@ -168,9 +169,9 @@ destroy all
 * ----------------------------------------------------------------------------
 * INP steps by 10 mV at 20 ns and INN at 60 ns, during AZ, for the
 * capacitance.
-alter @VP[pwl] = [ 0 0.79 20.5n 0.79 20.7n 0.80 107.5n 0.80 107.7n 0.7985 411n 0.8015 711n 0.7985 ]
+alter @VP[pwl] = [ 0 0.79 20.5n 0.79 20.7n 0.80 107.5n 0.80 107.7n 0.7985 160.5n 0.7985 460.5n 0.8015 760.5n 0.7985 ]
 alter @VN[pwl] = [ 0 0.79 60.5n 0.79 60.7n 0.80 ]
-tran 50p 715n 0 100p
+tran 50p 765n 0 100p
 let win = (time gt 19n) * (time lt 59n)
 let qin = integ((v(ps) - v(inp)) / 100 * win)
 let cin_high_ff = (vecmax(qin) / 10m - 0.5p) * 1e15
@@ -178,9 +179,9 @@ echo "diag input_cap_az_high_ff: $&cin_high_ff"
 linearize v(vddd) v(out) v(inp) v(inn)
 let half = 0.5 * v(vddd)[0]
 let dif = v(inp) - v(inn)
-let tu = vecmin(time + never * (1 - (v(out) gt half) * (time gt 112n) * (time lt 411n)))
-let td = vecmin(time + never * (1 - (v(out) lt half) * (time gt 411n) * (time lt 711n)))
-let start = vecmax(v(out) * (time gt 114n) * (time lt 116n))
+let tu = vecmin(time + never * (1 - (v(out) gt half) * (time gt 161n) * (time lt 460.5n)))
+let td = vecmin(time + never * (1 - (v(out) lt half) * (time gt 460.5n) * (time lt 760.5n)))
+let start = vecmax(v(out) * (time gt 154n) * (time lt 156n))
 if (tu lt 1) * (td lt 1) * (start lt half) gt 0
   let at = (time ge tu) * (time lt tu + tstep)
   let osu = mean(dif * at) / mean(at)
@@ -199,15 +200,15 @@ destroy all
 * Both inputs rise 0.36 V after AZ falls, as HOLD and RAMP do before a
 * full-scale crossing. The shift of the trip point is a gain error of the
 * conversion and is not part of the stored offset.
-alter @VP[pwl] = [ 0 0.44 111n 0.44 131n 0.7985 141n 0.7985 441n 0.8015 741n 0.7985 ]
+alter @VP[pwl] = [ 0 0.44 111n 0.44 131n 0.7985 190.5n 0.7985 490.5n 0.8015 790.5n 0.7985 ]
 alter @VN[pwl] = [ 0 0.44 111n 0.44 131n 0.80 ]
-tran 50p 745n 0 100p
+tran 50p 795n 0 100p
 linearize v(vddd) v(out) v(inp) v(inn)
 let half = 0.5 * v(vddd)[0]
 let dif = v(inp) - v(inn)
-let tu = vecmin(time + never * (1 - (v(out) gt half) * (time gt 142n) * (time lt 441n)))
-let td = vecmin(time + never * (1 - (v(out) lt half) * (time gt 441n) * (time lt 741n)))
-let start = vecmax(v(out) * (time gt 144n) * (time lt 146n))
+let tu = vecmin(time + never * (1 - (v(out) gt half) * (time gt 191n) * (time lt 490.5n)))
+let td = vecmin(time + never * (1 - (v(out) lt half) * (time gt 490.5n) * (time lt 790.5n)))
+let start = vecmax(v(out) * (time gt 184n) * (time lt 186n))
 if (tu lt 1) * (td lt 1) * (start lt half) gt 0
   let at = (time ge tu) * (time lt tu + tstep)
   let osu = mean(dif * at) / mean(at)
@@ -270,7 +271,8 @@ echo "delay_ns = $&delay_ns"
 * ----------------------------------------------------------------------------
 * Each common mode is run with the clock stopped and then clocked. The kick
 * is the largest distance between the two runs, so the slow settling of the
-* AZ step through 1 Mohm does not count.
+* AZ step through 1 Mohm does not count. The step itself, the charge of the
+* AZ switches on 0.5 pF, is what a floating RAMP takes when AZ falls.
 alter RP = 1meg
 alter RN = 1meg
 let kl = vector(4)
@@ -284,6 +286,10 @@ foreach cm 0.44 0.86
   tran 10p 300n 0 100p
   linearize v(inp) v(inn)
   set quiet = $curplot
+  let before = (time ge 104n) * (time lt 105n)
+  let after = (time ge 115n) * (time lt 116n)
+  let azstep_mv = (mean(v(inn) * after) / mean(after) - mean(v(inn) * before) / mean(before)) * 1e3
+  echo "diag az_release_step_inn_mv at $cm V: $&azstep_mv"
   alter @VEN[pwl] = [ 0 0 107n 0 107.2n $&vd ]
   tran 10p 300n 0 100p
   linearize v(inp) v(inn)
