@@ -58,11 +58,12 @@ let tstep = 50p
 * Offset at 0.44 V, drift, recovery and current
 * ----------------------------------------------------------------------------
 * AZ for 10 cycles with the clock stopped, then 2.56 us of idle. INP is
-* held 1.5 mV below INN for five cycles, because the first decisions after
-* AZ falls still see the stored state, and is then swept to 1.5 mV above INN
-* and back at 0.1 mV a cycle. INP then sits 0.36 V above INN for 2.6 us and is stepped
-* to 1 mV below INN 0.6 ns after a decision edge. Ten cycles later a second
-* sweep gives the offset after the full-scale input.
+* held 1.5 mV below INN for five cycles while the preamplifier settles from
+* the AZ step, then swept to 1.5 mV above INN and back at 0.1 mV a cycle.
+* INP then sits 0.36 V above INN for 2.6 us and is stepped to 1 mV below INN
+* 0.6 ns after a decision edge. Ten cycles later a second sweep gives the
+* offset after the full-scale input. The time step is held to 100 ps, since
+* with 200 ps the transient stopped without a message at some corners.
 alter @VP[pwl] = [ 0 0.44 107.5n 0.44 107.7n 0.4385 160.5n 0.4385 460.5n 0.4415 760.5n 0.4385 761n 0.44 2666n 0.44 2666.2n 0.80 5270.5n 0.80 5270.7n 0.439 5369.5n 0.439 5371n 0.4385 5671n 0.4415 5971n 0.4385 ]
 tran 50p 5975n 0 100p
 
