@@ -50,8 +50,11 @@ test: pytest signoff
 # ----------------------------------------------------------------------------
 # Single benches
 # ----------------------------------------------------------------------------
+# The short channel deck: three hits in high gain, about 6.5 us simulated,
+# a few minutes at the typical corner. The full channel deck runs in CI.
 channel: cosim
-	signoff sim $(CONFIG) channel --corner $(CORNER)
+	signoff sim $(CONFIG) channel_short --corner $(CORNER) --out build/channel_short
+	cat build/channel_short/spec/channel_short/$(CORNER)/post.log
 
 bench: cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

@@ -26,6 +26,7 @@ Cw_park    VREF_PARK VSS 5f
 Cw_vref_k  VREF_K    VSS 5f
 Cw_comp    COMP_OUT  VSS 3f
 Cw_follow  FOLLOW    VSS 2f
+Cw_clk_comp CLK_COMP VSS 3f
 
 * ----------------------------------------------------------------------------
 * Comparator clock

@@ -23,10 +23,16 @@ XMO2  OCAS   IB_RAMP OTOP VDDA sg13_lv_pmos w=4u  l=1u ng=2   $ cascode, 2 units
 * ----------------------------------------------------------------------------
 * Steering
 * ----------------------------------------------------------------------------
+* When RAMP_EN rises, OCAS moves from the dummy level to RAMP and its
+* charge (about 3 fF with the wire) lands on Cramp, 6.6 mV per volt of
+* difference. The dummy load therefore sits near the ramp start level
+* (HOLD, 0.44 V) at every corner. Two NMOS diodes put it at 0.71 V at the
+* slow corner and raised the threshold by 0.9 LSB there; the PMOS diode
+* keeps the steps at RAMP_RST and RAMP_EN within +0.18 and -0.59 mV from
+* slow to fast.
 XMSR  RAMP   RAMP_EN_B OCAS VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1  $ onto Cramp while RAMP_EN is high
 XMSD  DUMMY  RAMP_EN   OCAS VDDA sg13_lv_pmos w=0.5u l=0.13u ng=1  $ into the dummy node otherwise
-XMD1  DUMMY  DUMMY     DMID VSS  sg13_lv_nmos w=0.3u l=4u  ng=1    $ two diodes hold DUMMY near the ramp start level
-XMD2  DMID   DMID      VSS  VSS  sg13_lv_nmos w=0.3u l=4u  ng=1    $ second diode of the dummy stack
+XMD1  DUMMY  VSS       VSS  DUMMY sg13_lv_pmos w=0.3u l=8u ng=1  $ PMOS diode in its own well: DUMMY 0.58, 0.52 and 0.44 V at slow, typical and fast
 
 * ----------------------------------------------------------------------------
 * Ramp capacitor and sample switch

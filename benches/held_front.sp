@@ -66,6 +66,10 @@ Ileak   0 IN {ileak}
 Isensor IN 0 pwl(0 0 {t_hit} 0 {t_hit + 0.2n} {charge*qe/width}
 +                {t_hit + width} {charge*qe/width} {t_hit + width + 0.2n} 0)
 
+* The operating point starts its search from HOLD and RAMP near the CSP
+* baseline; without it the search fails at the slow corner.
+.nodeset v(hold)=0.44 v(ramp)=0.44
+
 Xafe IN IBIAS CLK_BUF RANGE_L TRACK_L ARM_L DISCHARGE_L HOLD_OFF_B_L
 +    RAMP_RST_L RAMP_EN_L COMP_EN_L COMP_OUT FOLLOW CSP_OUT HOLD RAMP
 +    VDDA VDDD 0 afe

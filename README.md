@@ -12,17 +12,28 @@ comparator crossing is the 8-bit code. A pin selects high gain (0.5 to
 ## 1. Block diagram
 
 ```
- sensor      +----------------------+    +-------------+    +-------------+    +----------------+
- Iq, 100 fF  | CSP                  |    | PDH         |    | comparator  |    | wilkinson_ctrl |
- Ileak ----->| cascode amplifier    |--->| Miller OTA, |--->| preamp,     |--->| sequence,      |--> CODE[7:0]
-             | Cf 4 / 16 units      |OUT | Chold       |HOLD| StrongARM,  |COMP| Gray counter   |--> VALID, BUSY
-             | Krummenacher T4/T6   |    +------^------+  | | SR latch    |    | (d_cosim)      |
-             +----------^-----------+           |         | +------^------+    +--+--+--+--+----+
-                        | RANGE        HOLD_RST, HOLD_OFF_B |        | RAMP         |  |  |  |
- IBIAS --> bias (currents, VREF_IN, VREF_PARK,  |           +--> ramp (PMOS source, Cramp,  |  |
-           VREF_K, VRST)                        |                HOLD-to-RAMP switch) <------+  |
-                                                +----------------------------------------------+
+             +--------------------+   +------------------+   +----------------+   +----------------+
+ sensor      | CSP                |   | PDH              |   | comparator     |   | wilkinson_ctrl |
+ Iq, 100 fF  | cascode amplifier, |   | Miller OTA,      |   | 3-stage preamp,|   | sequence,      |--> CODE[7:0]
+ Ileak ----->| Cf 4 / 16 units,   |-->| Chold 1.3 pF,    |-->| offset stored  |-->| Gray counter   |--> VALID, BUSY
+             | Krummenacher T4/T6 |   | track sink,      | | | while AZ,      |   | (d_cosim)      |
+             |                    |   | discharge sink,  | | | StrongARM,     |   |                |<-- CLK, RST_N
+             |                    |   | FOLLOW flag      | | | SR latch       |   |                |<-- RANGE
+             +---------^----------+   +--------^---------+ | +---^--------^---+   +-------+--------+
+                       |                       |           |     |        |            |
+                       |                       |           +-> ramp: PMOS source,      |
+                       |                       |               Cramp, HOLD-to-RAMP     |
+                       |                       |               switch                  |
+                       |                       |                 ^                     |
+                       +-- RANGE --------------+-- TRACK, ARM, --+-- RAMP_RST, RAMP_EN,+
+                                                   DISCHARGE,        gated CLK, AZ
+                                                   HOLD_OFF_B
+ IBIAS --> bias: currents, VREF_IN, VREF_PARK, VREF_K
 ```
+
+The CSP output feeds the PDH, HOLD feeds the comparator and the ramp's
+sample switch, and the comparator output (COMP) and the PDH's FOLLOW flag
+return to the logic, which drives every switch through kit buffers.
 
 The analog blocks are hand-written SPICE subcircuits, one per file in
 `analog/`. The conversion control is SystemVerilog in `rtl/`, run inside
@@ -32,9 +43,9 @@ analog switch passes through a kit standard-cell buffer.
 | file                     | contents                                          |
 |--------------------------|---------------------------------------------------|
 | `analog/csp.sp`          | charge-sensitive preamplifier, Krummenacher feedback, range switches |
-| `analog/pdh.sp`          | peak detect and hold                              |
+| `analog/pdh.sp`          | tracking peak detector, track and discharge sinks, FOLLOW flag |
 | `analog/ramp.sp`         | ramp current source, steering and sample switch   |
-| `analog/comparator.sp`   | preamplifier, StrongARM latch, set-reset latch    |
+| `analog/comparator.sp`   | auto-zeroed preamplifier, StrongARM latch, set-reset latch |
 | `analog/bias.sp`         | bias mirrors and reference voltages               |
 | `analog/afe.sp`          | analog front end with its switch drivers          |
 | `analog/channel.sp`      | channel top level with the logic                  |
