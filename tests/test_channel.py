@@ -51,7 +51,8 @@ class Run:
 
 
 def nominal(electrons, name="high"):
-    return round(electrons / channel.ELECTRONS_PER_LSB[name] - channel.THRESHOLD_LSB)
+    return round(electrons / channel.ELECTRONS_PER_LSB[name] - channel.THRESHOLD_LSB
+                 + channel.SINK_OFF_LSB)
 
 
 def two_hits():
@@ -107,10 +108,10 @@ def test_overwritten_code_fails():
     # a second, larger hit during the conversion must not set the code
     run = two_hits()
     run.level("hold_off_b", 2.2e-6, 3.0e-6, 0)
-    run.hit(2.5e-6, 30000, intent="conversion")
-    run.valid(3.0e-6, nominal(30000))
+    run.hit(2.5e-6, 28000, intent="conversion")
+    run.valid(3.0e-6, nominal(28000))
     result = run.score()
-    assert result.hits[1].code == nominal(30000)
+    assert result.hits[1].code == nominal(28000)
     assert not result.hits[1].passed()
     second = result.hits[2]
     assert second.busy and second.code is None and second.passed()
