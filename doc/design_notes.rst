@@ -199,6 +199,23 @@ a later cycle; reltol 1e-4 or a 0.5 ns step limit passed 4 to 6 us at
 wire load; with an estimated 3 fF on it the deck passed the same 6 us at
 the same speed.
 
+3.10 Channel scoring without the raw offset
+-------------------------------------------
+
+The channel scoring took the nominal code of a hit as its charge in LSB
+less the three threshold steps, and accepted a code within 25 % plus
+5 LSB of it. With the tracking PDH, HOLD also steps up when the track
+sink turns off at the detection: 4.5 to 5.0 mV at typical, 3.6 to 4.1 at
+slow and 5.7 to 6.6 at fast (pdh testbench). The smallest hits of the
+whole-channel run then coded 5 to 6 at typical and slow and 7 at fast,
+against a nominal 1.3, and the three smallest hits at fast were scored
+as misses although each gave one VALID with a code that rose with
+charge. The plan puts code 0 at three steps above the baseline plus that
+step, and the specification quotes offsets raw, so the nominal now adds
+the typical sink-off step, 3.3 LSB, with the same tolerance. The
+smallest hits then lie 0.4 to 2.4 LSB from the nominal at all three
+corners (channel testbench, schematic).
+
 4. Peak detector
 ================
 
