@@ -53,3 +53,14 @@ def test_gain_ratio_is_high_over_low():
 def test_bad_inputs_fail(charges, held):
     with pytest.raises(ValueError):
         linearity.inl_percent_fs(charges, held)
+
+
+def test_gain_ratio_from_two_points_a_range():
+    high = [0.5 + 4e-6 * q for q in (6000, 24000)]
+    low = [0.5 + 1e-6 * q for q in (24000, 96000)]
+    assert linearity.gain_ratio([6000, 24000], high, [24000, 96000], low) == pytest.approx(4.0)
+
+
+def test_inl_still_needs_three_points():
+    with pytest.raises(ValueError):
+        linearity.inl_percent_fs([6000, 24000], [0.5, 0.6])
