@@ -52,7 +52,10 @@ foreach level 0 1
   set target_v = "$&target"
   alterparam powered = 0
   reset
-  tran 50n 220u
+  * While the CSP output is still near 0.2 V, below the PDH input range,
+  * HOLD and FOLLOW cycle under the discharge sink; a 10 ns step limit
+  * carries the run through it at the slow corner.
+  tran 50n 220u 0 10n
   let error = abs(v(csp_out) - $target_v)
   let last = length(error) - 1
   let settle = 220
