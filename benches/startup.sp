@@ -40,6 +40,9 @@ Xafe IN IBIAS CLK_BUF RANGE_L TRACK_L ARM_L DISCHARGE_L HOLD_OFF_B_L
 +    RAMP_RST_L RAMP_EN_L COMP_EN_L COMP_OUT FOLLOW CSP_OUT HOLD RAMP
 +    VDDA VDDD 0 afe
 
+* While the CSP output is still near 0.2 V, below the PDH input range,
+* HOLD and FOLLOW cycle under the discharge sink. A 10 ns step limit
+* carries the run through that at the slow corner.
 .control
 set num_threads=1
 let lsb = 0.36 / 256
@@ -52,9 +55,6 @@ foreach level 0 1
   set target_v = "$&target"
   alterparam powered = 0
   reset
-  * While the CSP output is still near 0.2 V, below the PDH input range,
-  * HOLD and FOLLOW cycle under the discharge sink; a 10 ns step limit
-  * carries the run through it at the slow corner.
   tran 50n 220u 0 10n
   let error = abs(v(csp_out) - $target_v)
   let last = length(error) - 1
