@@ -216,6 +216,32 @@ the typical sink-off step, 3.3 LSB, with the same tolerance. The
 smallest hits then lie 0.4 to 2.4 LSB from the nominal at all three
 corners (channel testbench, schematic).
 
+3.11 Sign-off run over its time budget
+--------------------------------------
+
+The CI run of the first tracking revision took 88 minutes. Most of it
+went to the held-voltage testbenches, which run the whole front end at a
+0.1 ns step limit: the ratio testbench alone ran 27 times (three corners
+and 24 mismatch samples) with eight transients each. It now takes two
+charges a range at a 0.25 ns step limit, which gives 3.9375 against
+3.9393 for four charges at 0.1 ns (typical), in under a third of the
+time. The recovery testbench runs at reltol 1e-3, where its residuals
+match the 1e-4 run to the printed digit, and the re-arm row shares the
+recovery runs without leakage instead of repeating them. The step limit
+was not relaxed for the linearity testbenches, where 1 ns moved the INL
+at slow from 1.12 to 1.18 % FS.
+
+3.12 Start-up run stopped at the slow corner
+--------------------------------------------
+
+With the tracking PDH the start-up testbench stopped at 13.1 us in low
+gain at the slow corner with a time step too small. The CSP output stays
+near 0.2 V, below the PDH input range, until VREF_IN has charged through
+its filter, and in the reset state HOLD and FOLLOW cycle under the
+discharge sink until then. The same happened with the earlier ramp and
+without the clock wire load. A 10 ns step limit carries the run through
+it (scratch copy of the testbench at slow, and the testbench itself).
+
 4. Peak detector
 ================
 
