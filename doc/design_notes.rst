@@ -580,3 +580,15 @@ switches and the wiring add to Cramp there. A 30 ke- hit in high gain
 would then have needed more than 255 counts. Cramp is now 17.8 um
 square, 1.02 LSB per cycle in the channel, and the ramp testbench loads
 RAMP with the real comparator and its gated clock.
+
+7.4 Full scale at the top of the code range at slow
+---------------------------------------------------
+
+The sink-off step adds 3 to 5 LSB to every code, so a 30 ke- hit in high
+gain is nominally code 256. With Cramp at 17.8 um square the
+whole-channel run at slow gave code 255 for both full-scale hits (30 ke-
+high gain, 120 ke- low gain), the count limit, against 252 at typical and
+242 at fast (channel testbench, schematic). The hits converted, but full
+scale was not distinguishable from an overflow. Cramp is now 17.3 um
+square, about 6 % more slope, which moves full scale near 240 at slow and
+typical and 229 at fast.

@@ -103,12 +103,16 @@ each figure against the specification. Only a run that ends in
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
 failed is on the pending list in `signoff/pending`.
 
-Build the logic and simulate the channel converting its default set of
-charges at the typical corner, printing each hit with its code:
+Build the logic and run the short channel deck at the typical corner: three
+hits in high gain (0.5, 8 and 2 ke-) over 6.5 us of simulated time, a few
+minutes of CPU. It prints each hit with its code:
 
 ```
 make setup channel
 ```
+
+The full channel deck (twelve hits in both ranges, 38 us) runs in the
+sign-off, at every corner.
 
 Run the measurement tests and the whole sign-off:
 
