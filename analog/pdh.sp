@@ -47,6 +47,11 @@ XCC   HOLD   X      cap_cmim w=7.3u l=7.3u                        $ Cc 80 fF, se
 * ends and the short output device adds no droop.
 XMS   SRC    HOLD_OFF VDDA VDDA sg13_lv_pmos w=10u  l=0.13u ng=2 $ supply switch, under 10 mV drop at 40 uA
 XMSD  SRC    HOLD_OFF VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 $ source pull-down while held off
+* The output device width sets the slow corner against the other two. A
+* wider device slews a full-scale hit closer to its peak at 1.08 V, but it
+* overshoots more on large hits, and at 70 C it still conducts with G1 as
+* close to VDDA as the first stage can pull it, so HOLD creeps further after
+* the track sink turns off.
 XMO   HOLD   G1     SRC   VDDA sg13_lv_pmos w=2u   l=0.18u ng=1 $ 0.86 V at 1.08 V supply, small gate on G1
 XCH   HOLD   VSS    cap_cmim w=29.3u l=29.3u                      $ Chold, 1.3 pF
 
