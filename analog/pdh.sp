@@ -52,7 +52,7 @@ XMSD  SRC    HOLD_OFF VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 $ source pull-d
 * overshoots more on large hits, and at 70 C it still conducts with G1 as
 * close to VDDA as the first stage can pull it, so HOLD creeps further after
 * the track sink turns off.
-XMO   HOLD   G1     SRC   VDDA sg13_lv_pmos w=2u   l=0.18u ng=1 $ 0.86 V at 1.08 V supply, small gate on G1
+XMO   HOLD   G1     SRC   VDDA sg13_lv_pmos w=2.25u l=0.18u ng=1 $ full scale within 0.8 % FS at slow, sink-off spread still under 0.5 mV at typical
 XCH   HOLD   VSS    cap_cmim w=29.3u l=29.3u                      $ Chold, 1.3 pF
 
 XMOFF G1       HOLD_OFF_B VDDA VDDA sg13_lv_pmos w=0.3u l=0.13u ng=1 $ pulls G1 to VDDA against the 3 uA tail
@@ -112,7 +112,7 @@ XRDB   NBIAS NDIS   VSS   rhigh w=0.5u l=50u                    $ about 150 kohm
 * device carries more than a third of the track current. FSENSE swings rail to
 * rail, so the reference stack has its own gate line behind RFB and its kick
 * decays there instead of on NBIAS.
-XMFR   FSENSE G1     SRC   VDDA sg13_lv_pmos w=2u   l=0.18u ng=1 $ replica of XMO
+XMFR   FSENSE G1     SRC   VDDA sg13_lv_pmos w=2.25u l=0.18u ng=1 $ replica of XMO
 XMFC   FSENSE VBN    FS0   VSS  sg13_lv_nmos w=0.3u l=0.5u  ng=1 $ cascode, small drain on FSENSE
 XMFS1  FS0   NREF   FS1   VSS  sg13_lv_nmos w=1u   l=2u   ng=1  $ 10 half units in series, 50 nA
 XMFS2  FS1   NREF   FS2   VSS  sg13_lv_nmos w=1u   l=2u   ng=1
