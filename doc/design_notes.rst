@@ -337,7 +337,7 @@ whole-channel run at typical converts 66.7 % of the hits that must
 convert: the 0.5 and 2 ke- hits in high gain are lost. The plan was
 changed instead: HOLD is no longer reset to a fixed level but tracks the
 CSP output with a small sink, and the threshold is sampled from the
-tracking HOLD (notes 4.9 to 4.12).
+tracking HOLD (notes 4.9 to 4.13).
 
 4.9 Track sink that kicked the bias line
 ----------------------------------------
@@ -375,17 +375,43 @@ sign in the joins. The PDH loop at this current keeps 69.8 to 84.3
 degrees of phase margin with 1.3 and 1.8 pF on HOLD over the three
 corners (loops testbench cases at the track current).
 
-4.12 Sink-off step spread at the fast corner (open)
----------------------------------------------------
+4.12 Full-scale hit held short at the slow corner
+-------------------------------------------------
 
-When the comparator turns the track sink off, the PDH loop, which was
-carrying 0.15 uA into the sink, leaves HOLD higher by an amount that
-grows with the step that drives it. Between 6 and 300 mV steps the held
-value minus the step spreads by 0.27 mV at typical and 0.43 mV at slow,
-but by 0.91 mV at fast, against 0.5 mV (schematic, pdh testbench). A
-smaller sink shrinks the spread but not the join settling of note 4.11,
-which the same current sets, so the row stays open in the pending list
-with its recorded attempts.
+At 1.08 V and 0 C the 2 um output device slewed HOLD at about 24 V/us,
+with G1 at its floor near 0.31 V, set by the tail node and X. On a
+30 ke- hit HOLD was still 31 mV below the CSP output at the peak, crossed
+it as the output fell, and ended 0.5 mV above the peak instead of the 4
+to 5 mV of the smaller hits. The held INL at slow was 1.14 % FS, against
+0.57 % for the CSP peaks alone (scratch linearity_high deck with the PDH
+nodes saved). A 4 um by 0.3 um output device and replica overshot by 16
+and 13 mV at 24 and 30 ke-; 3 um and 2.5 um widths gave 0.42 and
+0.49 % FS at slow but a sink-off spread of 0.79 and 0.55 mV at typical,
+from the larger overshoot on large hits. The output device and its
+replica are now 2.25 um wide: 0.73 % FS at slow, with a typical spread
+of 0.40 mV (pdh and linearity_high testbenches, schematic).
+
+4.13 Creep after the track sink turns off at fast (open)
+--------------------------------------------------------
+
+At 70 C the G1 loads XMBP and XM4 leave saturation within about 0.15 V
+of VDDA, and the output device still carries 25 to 35 nA with its gate
+there. A DC sweep with HOLD forced shows its current falling only from
+157 nA at tracking to 24 nA 13 mV higher and 9 nA 33 mV higher. A 6 mV
+hit's input falls at only 40 mV/us, so HOLD sits just 7 to 11 mV above
+the input and creeps 1.8 mV between 100 and 160 ns after the hit, while
+a 300 mV hit creeps 0.3 mV. The sink-off step is then 6.6, 5.9 and
+5.7 mV for 6, 30 and 300 mV steps at fast, a spread of 0.91 mV against
+0.5 mV. The same creep works against the track sink in the joins, which
+is why the sample error at fast grows with the output device width. Off
+current steered from D2 instead of VDDA (spread 1.79 mV), an 8 um by
+0.5 um or a 4 um by 0.25 um mirror (1.65 and 2.55 mV), Cc of 60 fF with
+a 3 um output device (1.92 mV) and output devices of 2.25, 2.5 and 3 um
+(0.88, 0.88 and 0.96 mV) did not meet it (scratch pdh deck at fast and
+the pdh testbench). An output stage whose small-signal device can be
+turned fully off, with a separate slew booster, or first-stage loads that
+stay saturated closer to VDDA, are still to be tried; the row stays open
+in the pending list.
 
 5. Bias
 =======
