@@ -69,7 +69,11 @@ XCF12 plate  OUT  cap_cmim w=1.44u l=1.44u
 XCF13 plate  OUT  cap_cmim w=1.44u l=1.44u
 XCF14 plate  OUT  cap_cmim w=1.44u l=1.44u
 XCF15 plate  OUT  cap_cmim w=1.44u l=1.44u
-XCF16 plate  OUT  cap_cmim w=1.44u l=1.44u
+
+* XCF16 is a larger trim unit, 1.4 fF above the others. The PDH holds a
+* low-gain peak a little higher per volt than a high-gain one, so the
+* low-gain array is made 2.6 % larger to bring the held ratio to 4.
+XCF16 plate  OUT  cap_cmim w=1.72u l=1.72u
 
 * T-switch
 * The switches are transmission gates. VREF_IN reaches 0.67 V at the slow
@@ -85,9 +89,11 @@ XS4   plate  RANGE_B VREF_PARK VSS  sg13_lv_nmos w=4u l=0.5u ng=4  ; wide, the 4
 XS4P  plate  RANGE   VREF_PARK VDDA sg13_lv_pmos w=4u l=0.13u ng=2 ; holds the plate where XS4 has little gate drive
 
 * range input load, keeps the feedback factor in low gain
-* XCA is trimmed so that both ranges settle alike and the gain ratio comes
-* to 4 with the PDH input as load. The ratio moves by 0.25% per 10 um2.
-XCA   IN     cadd cap_cmim w=17.8u l=17.8u
+* XCA sets the low-gain rise to that of the high gain (50 % at 7.9 against
+* 7.7 ns, 90 % at 14.7 against 14.4 ns). The PDH overshoots each peak by
+* 7 to 9 mV in a way that depends on the rise, so a mismatch in shape
+* between the ranges turns into a gain ratio error.
+XCA   IN     cadd cap_cmim w=15.5u l=15.5u
 XSA   cadd   RANGE   VSS   VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; short and narrow, its off-state noise reaches IN through XCA
 
 * ----------------------------------------------------------------------------
