@@ -58,6 +58,36 @@ A ``save`` statement placed before ``.noise`` stopped the noise analysis,
 so the noise analysis now runs first. An AC sweep bound written as
 ``100M`` meant 100 milli in SPICE and is now written ``100meg``.
 
+1.7 Gain ratio lost in the held peak
+------------------------------------
+
+The CSP peak ratio of the two ranges was 4.009 with the CSP alone and
+3.991 in the front end, where the PDH input kicks the CSP output up by
+2.5 to 3.5 mV, but the held ratio was 3.939 at typical. The PDH
+overshoots each peak by 7 to 9 mV, and the overshoot depends on the rise
+of the pulse. The low-gain pulse rose more slowly, its peak about 2.6 ns
+later, so its overshoot grew with charge while the high-gain one shrank,
+and the fitted slopes differed by about 1.3 %. A hit detected one cycle
+later, after the peak instead of before it, also moves the held value by
+about 1 mV, and that shift too follows the pulse shape. The low-gain
+input load XCA is now 15.5 um square instead of 17.8 um, which gives both
+ranges the same rise (50 % at 7.9 and 7.7 ns, 90 % at 14.7 and 14.4 ns,
+scratch CSP deck with 20 fF of load), and one low-gain feedback unit,
+XCF16, is 1.72 um square as a trim. The ratio testbench then gave 4.003,
+4.039 and 4.010 at typical, slow and fast (schematic, with the 2 um PDH
+output device). XCF16 at 1.61 um with the old XCA gave 3.994, and at
+1.86 um with the new XCA 4.057 (scratch front-end deck, typical).
+
+1.8 Ratio spread over mismatch
+------------------------------
+
+Over eight samples at typical the ratio had a sigma of 0.045, although
+the Cf units alone give about 0.3 %. The CSP with its bias gave 3.983 to
+4.020 over six samples (CSP-only scratch deck), so the rest came through
+the PDH's response to range-dependent pulse shapes. With matched shapes
+four samples at typical gave 3.986 to 4.007 (two-point slopes, scratch
+front-end deck).
+
 2. Conversion control
 =====================
 
