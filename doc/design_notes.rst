@@ -257,9 +257,9 @@ charges a range at a 0.25 ns step limit, which gives 3.9375 against
 3.9393 for four charges at 0.1 ns (typical), in under a third of the
 time. The recovery testbench runs at reltol 1e-3, where its residuals
 match the 1e-4 run to the printed digit, and the re-arm row shares the
-recovery runs without leakage instead of repeating them. The step limit
-was not relaxed for the linearity testbenches, where 1 ns moved the INL
-at slow from 1.12 to 1.18 % FS.
+recovery runs without leakage instead of repeating them. The linearity
+testbenches run at a 0.25 ns step limit, which moved the INL at slow by
+0.008 % FS, where 1 ns had moved it from 1.12 to 1.18 % FS.
 
 3.12 Start-up run stopped at the slow corner
 --------------------------------------------
