@@ -11,9 +11,11 @@ comwilk gain ratio of the two ranges
 .param settle      = 30
 
 * A fifth and four fifths of full scale in each range, the low-gain charges
-* four times the high-gain ones. The slope between the two points agrees
-* with a fit through four charges within 0.0006 of the ratio, and a 0.25 ns
-* step limit within 0.0012 of 0.1 ns, at under a third of the run time.
+* four times the high-gain ones. Against a fit through four charges at a
+* 0.1 ns step limit and reltol 1e-4, the two points moved the ratio by
+* 0.0006, the 0.25 ns limit by 0.0012 and reltol 1e-3 by 0.0002, at about
+* a fifth of the run time.
+.options method=gear reltol=1e-3
 .control
 set num_threads=1
 foreach level 0 1
