@@ -10,8 +10,10 @@ comwilk held-voltage linearity, high gain
 .param clock_on    = 1
 .param settle      = 30
 
-* A 0.25 ns step limit moves the INL at slow by 0.008 % FS against 0.1 ns,
-* and a 1 ns limit by 0.06 % FS.
+* At a 0.25 ns step limit and reltol 1e-3 the held values at slow stay
+* within 0.06 mV of a 0.1 ns, 1e-4 run; a 1 ns limit moved the INL by
+* 0.06 % FS.
+.options method=gear reltol=1e-3
 .control
 set num_threads=1
 echo "charge_e held_v" > held.txt

@@ -250,16 +250,19 @@ corners (channel testbench, schematic).
 --------------------------------------
 
 The CI run of the first tracking revision took 88 minutes. Most of it
-went to the held-voltage testbenches, which run the whole front end at a
-0.1 ns step limit: the ratio testbench alone ran 27 times (three corners
-and 24 mismatch samples) with eight transients each. It now takes two
-charges a range at a 0.25 ns step limit, which gives 3.9375 against
-3.9393 for four charges at 0.1 ns (typical), in under a third of the
-time. The recovery testbench runs at reltol 1e-3, where its residuals
-match the 1e-4 run to the printed digit, and the re-arm row shares the
-recovery runs without leakage instead of repeating them. The linearity
-testbenches run at a 0.25 ns step limit, which moved the INL at slow by
-0.008 % FS, where 1 ns had moved it from 1.12 to 1.18 % FS.
+went to the held-voltage testbenches, which ran the whole front end at a
+0.1 ns step limit and reltol 1e-4: the ratio testbench alone ran 27
+times (three corners and 24 mismatch samples) with eight transients
+each, and a local sign-off run of the next revision dispatched the
+whole-channel runs only after 34 minutes. The ratio testbench now takes
+two charges a range at a 0.25 ns step limit and reltol 1e-3; against
+four charges at 0.1 ns and 1e-4 these moved the ratio by 0.0006, 0.0012
+and 0.0002 (typical and slow), at about a fifth of the time. The
+linearity testbenches run at 0.25 ns and 1e-3, where the held values at
+slow stay within 0.06 mV; a 1 ns limit had moved the INL at slow from
+1.12 to 1.18 % FS. The recovery testbench runs at reltol 1e-3, where its
+residuals match the 1e-4 run to the printed digit, and the re-arm row
+shares the recovery runs without leakage instead of repeating them.
 
 3.12 Start-up run stopped at the slow corner
 --------------------------------------------
