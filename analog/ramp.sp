@@ -37,7 +37,7 @@ XMD1  DUMMY  VSS       VSS  DUMMY sg13_lv_pmos w=0.3u l=8u ng=1  $ PMOS diode in
 * ----------------------------------------------------------------------------
 * Ramp capacitor and sample switch
 * ----------------------------------------------------------------------------
-XCR   RAMP       VSS        cap_cmim w=17.3u l=17.3u                  $ Cramp 0.45 pF, about 1.08 LSB per cycle with its loads in the channel
+XCR   RAMP       VSS        cap_cmim w=17.8u l=17.8u                  $ Cramp 0.48 pF, 1.02 LSB per cycle with its loads in the channel
 XMS   RAMP       RAMP_RST   HOLD VSS  sg13_lv_nmos w=2u   l=0.13u ng=1  $ RAMP within a fraction of an LSB of HOLD after four cycles at the slow corner
 
 * When the switch opens, about half of its channel charge leaves on each

@@ -640,14 +640,19 @@ would then have needed more than 255 counts. Cramp is now 17.8 um
 square, 1.02 LSB per cycle in the channel, and the ramp testbench loads
 RAMP with the real comparator and its gated clock.
 
-7.4 Full scale at the top of the code range at slow
----------------------------------------------------
+7.4 Full scale at the top of the code range at slow (open)
+----------------------------------------------------------
 
 The sink-off step adds 3 to 5 LSB to every code, so a 30 ke- hit in high
 gain is nominally code 256. With Cramp at 17.8 um square the
-whole-channel run at slow gave code 255 for both full-scale hits (30 ke-
-high gain, 120 ke- low gain), the count limit, against 252 at typical and
-242 at fast (channel testbench, schematic). The hits converted, but full
-scale was not distinguishable from an overflow. Cramp is now 17.3 um
-square, about 6 % more slope, which moves full scale near 240 at slow and
-typical and 229 at fast.
+whole-channel run at slow gives code 255, the count limit, for both
+full-scale hits (30 ke- in high gain, 120 ke- in low gain), against 252
+at typical and 242 at fast (channel testbench, schematic): the hits
+convert, but full scale cannot be told from an overflow at slow. Cramp at
+17.3 um square, about 6 % more slope, moved the low-gain full scale at
+slow to code 242 and the high-gain one at typical to 239. The shorter
+conversion then moved the 32-cycle re-zeros that follow it, and the
+0.5 ke- hit placed 4.2 us after full scale met a short ZERO 2.5 cycles
+after it started, before its detection, and was lost at typical. Cramp
+stays at 17.8 um until the channel cases are placed against the re-zero
+schedule of every corner; the item stands in the pending list.
