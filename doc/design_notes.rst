@@ -401,11 +401,12 @@ on RAMP shares onto HOLD, and only the track sink and the PDH loop bring
 HOLD back to its tracking level. With the sink at 0.1 uA, the lower end
 of the range that the plan allows, the join did not settle within the 8
 cycles that the plan allows in the pdh testbench. The sink is 0.15 uA,
-which settles a short join in 8 cycles, and the pdh testbench gives a
-sample error of 0.13, 0.17 and 0.23 LSB at typical, slow and fast
-(schematic) with a deliberate comparator offset of either
-sign in the joins. The PDH loop at this current keeps 69.8 to 84.3
-degrees of phase margin with 1.3 and 1.8 pF on HOLD over the three
+which settles a short join in 8 cycles. With the 2 um output device the
+pdh testbench gave a sample error of 0.08 LSB at typical and 0.25 at
+fast (schematic) with a deliberate comparator offset of either sign in
+the joins; with the 2.25 um device of note 4.12 it is 0.07 at typical
+and slow and 0.27 at fast, against 0.25, which stays open (note 4.13).
+The PDH loop at this current keeps 67.1 to 84.3 degrees of phase margin with 1.3 and 1.8 pF on HOLD over the three
 corners (loops testbench cases at the track current).
 
 4.12 Full-scale hit held short at the slow corner
