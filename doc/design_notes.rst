@@ -402,7 +402,7 @@ HOLD back to its tracking level. With the sink at 0.1 uA, the lower end
 of the range that the plan allows, the join did not settle within the 8
 cycles that the plan allows in the pdh testbench. The sink is 0.15 uA,
 which settles a short join in 8 cycles. With the 2 um output device the
-pdh testbench gave a sample error of 0.08 LSB at typical and 0.25 at
+pdh testbench gave a sample error of 0.08 LSB at typical and 0.255 at
 fast (schematic) with a deliberate comparator offset of either sign in
 the joins; with the 2.25 um device of note 4.12 it is 0.07 at typical
 and slow and 0.27 at fast, against 0.25, which stays open (note 4.13).
