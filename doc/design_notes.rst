@@ -646,9 +646,9 @@ RAMP with the real comparator and its gated clock.
 
 The sink-off step adds 3 to 5 LSB to every code, so a 30 ke- hit in high
 gain is nominally code 256. With Cramp at 17.8 um square the
-whole-channel run at slow gives code 255, the count limit, for both
-full-scale hits (30 ke- in high gain, 120 ke- in low gain), against 252
-at typical and 242 at fast (channel testbench, schematic): the hits
+whole-channel run at slow gives code 255, the count limit, for the
+30 ke- hit in high gain, against 252 at typical, and 254 for 120 ke- in
+low gain (channel and channel_low testbenches, schematic): the hits
 convert, but full scale cannot be told from an overflow at slow. Cramp at
 17.3 um square, about 6 % more slope, moved the low-gain full scale at
 slow to code 242 and the high-gain one at typical to 239. The shorter
