@@ -12,10 +12,9 @@ comwilk gain ratio of the two ranges
 
 * A fifth and four fifths of full scale in each range, the low-gain charges
 * four times the high-gain ones. Against a fit through four charges at a
-* 0.1 ns step limit and reltol 1e-4, the two points moved the ratio by
-* 0.0006, the 0.25 ns limit by 0.0012 and reltol 1e-3 by 0.0002, at about
-* a fifth of the run time.
-.options method=gear reltol=1e-3
+* 0.1 ns step limit, the two points moved the ratio by 0.0006 and the
+* 0.25 ns limit by 0.0012. At reltol 1e-3 one mismatch sample at fast
+* stopped with a time step too small, so the deck keeps 1e-4.
 .control
 set num_threads=1
 foreach level 0 1

@@ -255,9 +255,12 @@ went to the held-voltage testbenches, which ran the whole front end at a
 times (three corners and 24 mismatch samples) with eight transients
 each, and a local sign-off run of the next revision dispatched the
 whole-channel runs only after 34 minutes. The ratio testbench now takes
-two charges a range at a 0.25 ns step limit and reltol 1e-3; against
-four charges at 0.1 ns and 1e-4 these moved the ratio by 0.0006, 0.0012
-and 0.0002 (typical and slow), at about a fifth of the time. The
+two charges a range at a 0.25 ns step limit; against four charges at
+0.1 ns these moved the ratio by 0.0006 and 0.0012 (typical and slow).
+At reltol 1e-3 it ran faster still and moved the ratio by 0.0002 at
+slow, but in the CI run one mismatch sample at fast stopped at 0.34 us
+with a time step too small at the clock node, so the ratio testbench
+stays at 1e-4. The
 linearity testbenches run at 0.25 ns and 1e-3, where the held values at
 slow stay within 0.06 mV; a 1 ns limit had moved the INL at slow from
 1.12 to 1.18 % FS. The recovery testbench runs at reltol 1e-3, where its

@@ -56,43 +56,24 @@ analog switch passes through a kit standard-cell buffer.
 
 ## 2. Results
 
-Figures from the run `signoff run signoff/comwilk.toml` of this revision in
-CI, all on the schematic (no layout is drawn yet), at the typical, slow
-and fast corners of the specification. Rows marked open stand in
-`signoff/pending` with their reason; only `SIGNOFF PASS` is signed off,
-and this revision ends in `SIGNOFF OPEN`.
+The table gives the figures of the run `signoff run signoff/comwilk.toml`
+made by `.ci/run` on a clean clone of this revision, all on the schematic
+(no layout is drawn yet), at the typical, slow and fast corners of the
+specification. Each figure is the worst of its cases at that corner (both
+ranges, the leakage currents, the loop cases), or the range over the
+mismatch samples. Rows marked open stand in `signoff/pending` with their
+reason and recorded attempts. Only `SIGNOFF PASS` is signed off, and this
+revision ends in `SIGNOFF OPEN`.
 
-| row | limit | typical | slow | fast | status |
-|-----|-------|---------|------|------|--------|
-| enc_high (estimate from .noise) | at most 150 e- rms | 128.5 | 124.7 | 147.0 | met |
-| enc_high_stretch | at most 100 e- rms | 128.5 | 124.7 | 147.0 | stretch, missed |
-| inl_held_high | at most 1 % FS | 0.90 | 1.18 | 0.91 | open |
-| inl_held_low | at most 1 % FS | 1.04 | 0.84 | 1.32 | open |
-| gain_ratio | 3.92 to 4.08 | 3.893 | 3.896 | 3.922 | open |
-| gain_ratio_mismatch (24 samples) | 3.92 to 4.08 | 3.868 to 3.954 over all corners | | | open |
-| baseline_shift | at most 15 mV | 3.3 | 2.6 | 10.3 | met |
-| peaking_time | at most 60 ns | 24.8 | 26.0 | 24.2 | met |
-| recovery | at most 2 LSB | 1.40 | 1.33 | 1.59 | met |
-| power | at most 60 uW | 48.4 | | | met |
-| channel_typical | at least 100 % | 66.7 | | | open |
-| channel_corners | at least 100 % | 66.7 | no figure | no figure | open |
-| csp_stability | at least 60 deg | 70.6 | 71.6 | 73.2 | met |
-| krummenacher_stability | at least 45 deg | 85.5 | 91.1 | 80.4 | met |
-| pdh_stability | at least 45 deg | 61.6 | 62.8 | 61.1 | met |
-| startup | at most 200 us | 42.0 | 48.2 | 69.0 | met |
-| pdh_idle_margin (own) | at least 2 LSB | 4.28 | 3.47 | 2.58 | met |
-| pdh_droop (own) | at most 1 LSB | 0.66 | 0.68 | 0.66 | met |
-| ramp_hold (own) | at most 0.2 LSB | 0.006 | 0.0004 | 0.085 | met |
-| comparator_delay (own) | at most 3 ns | 1.10 | 1.94 | 0.81 | met |
-| comparator_kickback (own) | at most 0.2 LSB | 0.0016 | 0.0010 | 0.0040 | met |
-| comparator_offset (own, 8 samples) | at most 0.5 mV rms | 3.4 | | | open |
-| bias_vref_k (own) | 0.42 to 0.46 V | 0.440 | 0.442 | 0.439 | met |
-| recovery_rearm (own) | 0 crossings | 0 | 0 | 0 | met |
+@@TABLE@@
 
-Each figure is the worst of its cases at that corner (both ranges, the
-leakage currents, the loop cases). The model, logic bench, reset test and
-OpenROAD flow rows are not built yet and print as not measured. The
-planted fault csp_sink_gate is caught by the baseline_shift row.
+The model, logic bench, reset test and OpenROAD flow rows are not built
+yet and print as not measured. The planted fault csp_sink_gate is caught
+by the baseline_shift row. Codes carry a raw offset of about 3 to 5 LSB,
+the step that HOLD takes when the track sink turns off at the detection,
+since the channel has no trim.
+
+@@TIMES@@
 
 ## 3. Running
 
