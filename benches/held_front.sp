@@ -27,7 +27,10 @@ Vdda  VDDA 0 {vdd}
 Vddd  VDDD 0 {vddd}
 Ibias 0 IBIAS 1u
 Rbias IBIAS 0 100meg
-Vclk  CLK_SRC 0 pulse(0 {clock_on*vddd} 5n 200p 200p 4.8n 10n)
+* A stopped clock also gets a one-second period: a pulse source of zero
+* height still places a breakpoint at each edge, which made the recovery
+* testbench take seven times as long for the same residuals.
+Vclk  CLK_SRC 0 pulse(0 {clock_on*vddd} 5n 200p 200p 4.8n {10n + (1 - clock_on)*1})
 Rclk  CLK_SRC CLK 1k
 Xclk_buf CLK_BUF CLK VDDD 0 sg13g2_buf_2
 
