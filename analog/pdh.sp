@@ -66,16 +66,16 @@ XMIN  HOLD_OFF HOLD_OFF_B VSS  VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1
 * A stopped stack lets TSNK fall to VSS, its top device enters triode, and
 * the drop couples about 30 mV onto NBIAS through its gate, which starves
 * the tail in the middle of a hit.
-XMTS1  TSNK  NBIAS  TS1   VSS  sg13_lv_nmos w=3u   l=2u   ng=1  $ 10 devices of 1.5 units in series, 0.15 uA
-XMTS2  TS1   NBIAS  TS2   VSS  sg13_lv_nmos w=3u   l=2u   ng=1
-XMTS3  TS2   NBIAS  TS3   VSS  sg13_lv_nmos w=3u   l=2u   ng=1
-XMTS4  TS3   NBIAS  TS4   VSS  sg13_lv_nmos w=3u   l=2u   ng=1
-XMTS5  TS4   NBIAS  TS5   VSS  sg13_lv_nmos w=3u   l=2u   ng=1
-XMTS6  TS5   NBIAS  TS6   VSS  sg13_lv_nmos w=3u   l=2u   ng=1
-XMTS7  TS6   NBIAS  TS7   VSS  sg13_lv_nmos w=3u   l=2u   ng=1
-XMTS8  TS7   NBIAS  TS8   VSS  sg13_lv_nmos w=3u   l=2u   ng=1
-XMTS9  TS8   NBIAS  TS9   VSS  sg13_lv_nmos w=3u   l=2u   ng=1
-XMTS10 TS9   NBIAS  VSS   VSS  sg13_lv_nmos w=3u   l=2u   ng=1
+XMTS1  TSNK  NBIAS  TS1   VSS  sg13_lv_nmos w=3.5u l=2u   ng=1  $ 10 devices of 1.75 units in series, 0.175 uA
+XMTS2  TS1   NBIAS  TS2   VSS  sg13_lv_nmos w=3.5u l=2u   ng=1
+XMTS3  TS2   NBIAS  TS3   VSS  sg13_lv_nmos w=3.5u l=2u   ng=1
+XMTS4  TS3   NBIAS  TS4   VSS  sg13_lv_nmos w=3.5u l=2u   ng=1
+XMTS5  TS4   NBIAS  TS5   VSS  sg13_lv_nmos w=3.5u l=2u   ng=1
+XMTS6  TS5   NBIAS  TS6   VSS  sg13_lv_nmos w=3.5u l=2u   ng=1
+XMTS7  TS6   NBIAS  TS7   VSS  sg13_lv_nmos w=3.5u l=2u   ng=1
+XMTS8  TS7   NBIAS  TS8   VSS  sg13_lv_nmos w=3.5u l=2u   ng=1
+XMTS9  TS8   NBIAS  TS9   VSS  sg13_lv_nmos w=3.5u l=2u   ng=1
+XMTS10 TS9   NBIAS  VSS   VSS  sg13_lv_nmos w=3.5u l=2u   ng=1
 XMTSW  HOLD  TRACK_EN   TSNK VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ small channel charge on HOLD
 XMTSD  VDDA  TRACK_OFF  TSNK VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 $ dummy branch while the sink is off
 

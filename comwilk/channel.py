@@ -11,7 +11,7 @@ from comwilk.noise import ELECTRON
 
 ELECTRONS_PER_LSB = {"high": 117.2, "low": 468.8}
 THRESHOLD_LSB = 3
-SINK_OFF_LSB = 3.3                # raw offset, see below
+SINK_OFF_LSB = 3.8                # raw offset, see below
 CODE_TOLERANCE = (0.25, 5.0)      # relative, absolute in LSB
 HIT_CURRENT = 5e-9                # A; the smallest pulse peaks near 20 nA
 BUSY_LEAD = 200e-9                # detection latency allowed before BUSY rises
@@ -45,7 +45,7 @@ class Hit:
     valid_time: float | None = None
 
     # Code 0 lies three steps above the baseline plus the step that HOLD
-    # takes when the track sink turns off at the detection, 4.6 mV at the
+    # takes when the track sink turns off at the detection, 5.3 mV at the
     # typical corner in the pdh testbench. The channel has no trim, so this
     # offset is quoted raw rather than removed.
     @property
