@@ -242,9 +242,11 @@ against a nominal 1.3, and the three smallest hits at fast were scored
 as misses although each gave one VALID with a code that rose with
 charge. The plan puts code 0 at three steps above the baseline plus that
 step, and the specification quotes offsets raw, so the nominal now adds
-the typical sink-off step, 3.3 LSB, with the same tolerance. The
-smallest hits then lie 0.4 to 2.4 LSB from the nominal at all three
-corners (channel testbench, schematic).
+the typical sink-off step with the same tolerance. With the 0.15 uA
+track sink that step was 3.3 LSB, and the smallest hits lay 0.4 to
+2.4 LSB from the nominal at all three corners (channel testbench,
+schematic). The 0.175 uA sink of note 4.11 raises the typical step to
+5.1 to 5.6 mV (pdh testbench), and the nominal adds 3.8 LSB.
 
 3.11 Sign-off run over its time budget
 --------------------------------------
@@ -266,6 +268,23 @@ slow stay within 0.06 mV; a 1 ns limit had moved the INL at slow from
 1.12 to 1.18 % FS. The recovery testbench runs at reltol 1e-3, where its
 residuals match the 1e-4 run to the printed digit, and the re-arm row
 shares the recovery runs without leakage instead of repeating them.
+
+That revision still took 51 minutes in CI. The sign-off tool dispatches
+runs in the order of the rows, so the three whole-channel runs, the
+longest of all, started only after 22 minutes, behind 27 ratio runs,
+nine recovery runs and the power run. Three changes brought the
+dispatch of the channel runs to 12 minutes in a local sign-off run.
+The recovery testbench stops its clock with a pulse of zero height,
+which still placed a breakpoint at every edge; with a one-second period
+in its place a recovery run at typical took 34 s instead of 4 min 10 s,
+with the same residuals to the printed digit. The ratio testbench runs
+at reltol 1e-3 and a 1 ns step limit, as the channel testbench does, in
+half the time; the ratio at typical moves from 4.0029 to 4.0005, and
+all 24 mismatch samples ran (the earlier stop at 1e-3 had come with a
+0.25 ns limit). The eight offset samples of the comparator run their
+own testbench, which stops after the first offset sweep, 17 s a sample
+instead of 2 to 4 minutes for every case of the comparator testbench.
+The local sign-off run took 37 minutes on 8 cores.
 
 3.12 Start-up run stopped at the slow corner
 --------------------------------------------
@@ -403,14 +422,22 @@ The join of a short ZERO must clear the 0.83 LSB that the old threshold
 on RAMP shares onto HOLD, and only the track sink and the PDH loop bring
 HOLD back to its tracking level. With the sink at 0.1 uA, the lower end
 of the range that the plan allows, the join did not settle within the 8
-cycles that the plan allows in the pdh testbench. The sink is 0.15 uA,
-which settles a short join in 8 cycles. With the 2 um output device the
-pdh testbench gave a sample error of 0.08 LSB at typical and 0.255 at
-fast (schematic) with a deliberate comparator offset of either sign in
-the joins; with the 2.25 um device of note 4.12 it is 0.07 at typical
-and slow and 0.27 at fast, against 0.25, which stays open (note 4.13).
-The PDH loop at this current keeps 67.1 to 84.3 degrees of phase margin with 1.3 and 1.8 pF on HOLD over the three
-corners (loops testbench cases at the track current).
+cycles that the plan allows in the pdh testbench. A 0.15 uA sink
+settled it in 8 cycles at typical and slow. With the 2 um output device
+the pdh testbench gave a sample error of 0.08 LSB at typical and 0.255
+at fast (schematic) with a deliberate comparator offset of either sign
+in the joins, and with the 2.25 um device of note 4.12 0.27 at fast,
+against 0.25. At 70 C HOLD ended both joins above its tracking level.
+The shared charge lifts HOLD, the output device is then near cut-off,
+and as note 4.13 shows its current falls only slowly as HOLD rises, so
+the last millivolt settles slowly under the track sink. A larger sink
+speeds that end. At 0.175, 0.2, 0.25 and 0.3 uA the sample
+error at fast was 0.154, 0.074, 0.057 and 0.066 LSB, and the sink-off
+spread at fast 0.74, 0.64, 0.50 and 0.98 mV, while at typical the spread
+rose from 0.40 mV at 0.15 uA to 0.46 at 0.175 and 0.51 at 0.2 uA (pdh
+testbench, schematic). The track sink is 0.175 uA, where the sample
+error is 0.030, 0.011 and 0.154 LSB at typical, slow and fast and the
+spread at typical stays under 0.5 mV.
 
 4.12 Full-scale hit held short at the slow corner
 -------------------------------------------------
@@ -445,10 +472,13 @@ current steered from D2 instead of VDDA (spread 1.79 mV), an 8 um by
 0.5 um or a 4 um by 0.25 um mirror (1.65 and 2.55 mV), Cc of 60 fF with
 a 3 um output device (1.92 mV) and output devices of 2.25, 2.5 and 3 um
 (0.88, 0.88 and 0.96 mV) did not meet it (scratch pdh deck at fast and
-the pdh testbench). An output stage whose small-signal device can be
-turned fully off, with a separate slew booster, or first-stage loads that
-stay saturated closer to VDDA, are still to be tried; the row stays open
-in the pending list.
+the pdh testbench). With the 0.175 uA track sink of note 4.11 the spread
+at fast is 0.74 mV. A 3 um buffer device XMBP, which pulls G1 closer to
+VDDA, gave 0.46 mV at fast but moved the PDH offset so far that the
+idle margin fell to 0 LSB and the sample error rose to 0.8 LSB, and
+3 um mirror devices gave 1.64 mV. An output stage whose small-signal
+device can be turned fully off, with a separate slew booster, is still
+to be tried; the row stays open in the pending list.
 
 5. Bias
 =======
@@ -598,10 +628,17 @@ the latch pair, without which the stored offset grew from 0.32 to
 The comparator must decide correctly within 2 cycles after the largest
 input of WAIT_PEAK. The comparator testbench gives 3, 4 and 3 cycles at
 typical, slow and fast (schematic). The first-stage tail was made
-larger for it, since the recovery is set mostly at the first-stage
-drains, and the block now draws 6.7 uA at typical against about 5 uA in
-its budget; five recorded attempts did not reach 2 cycles, and the row
-stays open in the pending list.
+larger for it, and the block now draws 6.7 uA at typical against about
+5 uA in its budget; five attempts on the first-stage tail and its
+triode loads did not reach 2 cycles. The second and third stages set
+the rest of the recovery, each with a 300 kohm load on about 16 fF. At
+twice their current, with half the load and twice the pair width, the
+testbench gave 2 cycles at typical and 3 at slow, with the decision at
+slow taking 2.75 ns against 3 ns and the block drawing 9.0 uA, and the
+fast run stopped with a time step too small at 0.63 us. The second
+stage alone at twice its current gave 3, 3 and 2 cycles at 7.9 uA
+(scratch copies of the comparator testbench, schematic). Neither was
+kept, and the row stays open in the pending list.
 
 7. Ramp
 =======
@@ -647,12 +684,15 @@ RAMP with the real comparator and its gated clock.
 7.4 Full scale at the top of the code range at slow (open)
 ----------------------------------------------------------
 
-The sink-off step adds 3 to 5 LSB to every code, so a 30 ke- hit in high
-gain is nominally code 256. With Cramp at 17.8 um square the
-whole-channel run at slow gives code 255, the count limit, for the
-30 ke- hit in high gain, against 252 at typical, and 254 for 120 ke- in
-low gain (channel and channel_low testbenches, schematic): the hits
-convert, but full scale cannot be told from an overflow at slow. Cramp at
+Full scale is 256 steps of 1.406 mV, and code 0 lies three steps plus
+the sink-off step above the baseline, so a 30 ke- hit in high gain is
+nominally code 256.8 with the 0.175 uA track sink. With Cramp at
+17.8 um square the whole-channel runs at slow give code 255, the count
+limit, for 30 ke- in high gain and for 120 ke- in low gain, against 252
+at typical and 243 at fast (channel and channel_low testbenches,
+schematic, local sign-off run): the hits convert, but full scale cannot
+be told from an overflow at slow. Full scale near code 245 at every
+corner needs an LSB about 5 % larger than the 1.406 mV of the plan. Cramp at
 17.3 um square, about 6 % more slope, moved the low-gain full scale at
 slow to code 242 and the high-gain one at typical to 239. The shorter
 conversion then moved the 32-cycle re-zeros that follow it, and the

@@ -214,9 +214,9 @@ first-cut PDH made while checking the first.
        (IDLE); the comparator is clocked only where its decision is used
        and AZ clears its output latch in every join.
      - pdh bench sample error with a deliberate comparator offset of
-       either sign in the joins: 0.07 LSB at typical and slow, 0.27 at
-       fast (pdh_sample_error, at most 0.25, open at fast in the pending
-       list); channel bench at every corner.
+       either sign in the joins: 0.030, 0.011 and 0.154 LSB at typical,
+       slow and fast (pdh_sample_error, at most 0.25); channel bench at
+       every corner.
    * - 13
      - A hit that starts just before RAMP_RST opens puts the threshold
        far up and is converted against it with a short code.
@@ -258,12 +258,12 @@ first-cut PDH made while checking the first.
        amount that grows with the sink current; its spread over the
        charge range is an INL term.
      - blocks the held INL rows with a large sink
-     - Track sink 0.15 uA, steered to VDDA when off; spread at most
+     - Track sink 0.175 uA, steered to VDDA when off; spread at most
        0.5 mV.
      - pdh bench, held value minus step for 6, 30 and 300 mV steps:
-       spread 0.39, 0.30 and 0.88 mV at typical, slow and fast
+       spread 0.46, 0.30 and 0.74 mV at typical, slow and fast
        (pdh_sinkoff_spread, open at fast in the pending list); linearity
-       rows (inl_held_high at most 0.68 % FS over the corners).
+       rows (inl_held_high at most 0.67 % FS over the corners).
    * - 18
      - At the track current the PDH output device is deep in weak
        inversion, and a two-pole estimate gives 13 to 16 degrees of
@@ -272,7 +272,7 @@ first-cut PDH made while checking the first.
      - Loop measured at the track current on both loads at every corner;
        Cc 80 fF.
      - loops bench, PDH cases at the track current on 1.3 and 1.8 pF:
-       67.1 to 84.3 degrees over the three corners (pdh_stability).
+       64.5 to 82.8 degrees over the three corners (pdh_stability).
    * - 19
      - A hit late in a full ZERO's discharge leaves HOLD above the falling
        CSP output once the discharge stops; the sample is taken high and
@@ -288,7 +288,7 @@ first-cut PDH made while checking the first.
        (0.83 LSB); a 2 to 3 cycle join samples 0.5 to 0.8 LSB high.
      - margin risk on the channel rows
      - Short join of 8 cycles, set from the pdh bench.
-     - pdh_sample_error at every corner (finding 12, open at fast).
+     - pdh_sample_error at every corner (finding 12).
    * - 21
      - The stored offset must last from the last join to the end of a
        conversion, up to 5.2 us, with unequal leakage under a full-scale
