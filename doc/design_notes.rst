@@ -284,7 +284,9 @@ all 24 mismatch samples ran (the earlier stop at 1e-3 had come with a
 0.25 ns limit). The eight offset samples of the comparator run their
 own testbench, which stops after the first offset sweep, 17 s a sample
 instead of 2 to 4 minutes for every case of the comparator testbench.
-The local sign-off run took 37 minutes on 8 cores.
+The local sign-off run took 37 minutes on 8 cores, and the next CI run
+32 min 34 s, with the whole-channel runs started after 10.5 minutes and
+done in 17.1, 18.1 and 21.6 minutes at typical, slow and fast.
 
 3.12 Start-up run stopped at the slow corner
 --------------------------------------------

@@ -63,30 +63,31 @@ specification. Each figure is the worst of its cases at that corner (both
 ranges, the leakage currents, the loop cases), or the range over the
 mismatch samples. Rows marked open stand in `signoff/pending` with their
 reason and recorded attempts. Only `SIGNOFF PASS` is signed off; the CI
-run of this revision ended in `SIGNOFF FAIL` on the error below.
+run of this revision ended in `SIGNOFF OPEN`, with every failure on the
+pending list.
 
 | row | limit | typical | slow | fast | status |
 |-----|-------|---------|------|------|--------|
 | enc_high | at most 150 e- rms | 128.3 | 124.6 | 146.8 | met |
 | enc_high_stretch | at most 100 e- rms | 128.3 | 124.6 | 146.8 | stretch, missed |
-| inl_held_high | at most 1 % FS | 0.3984 | 0.6804 | 0.2146 | met |
-| inl_held_low | at most 1 % FS | 0.1826 | 0.2114 | 0.4698 | met |
-| gain_ratio | 3.92 to 4.08 | 4.003 | 4.038 | 4.012 | met |
-| gain_ratio_mismatch | 3.92 to 4.08 | 3.978 to 4.025 | 4.008 to 4.032 | 3.994 to 4.027 | error: fast sample 8 stopped (time step) at reltol 1e-3; the other 23 passed |
+| inl_held_high | at most 1 % FS | 0.3976 | 0.6676 | 0.2027 | met |
+| inl_held_low | at most 1 % FS | 0.1818 | 0.2009 | 0.4504 | met |
+| gain_ratio | 3.92 to 4.08 | 4.001 | 4.04 | 4.012 | met |
+| gain_ratio_mismatch | 3.92 to 4.08 | 3.977 to 4.024 | 4.009 to 4.029 | 3.988 to 4.028 | met |
 | baseline_shift | at most 15 mV | 3.319 | 2.553 | 10.32 | met |
 | peaking_time | at most 60 ns | 21.53 | 22.57 | 20.93 | met |
 | recovery | at most 2 LSB | 1.399 | 1.329 | 1.591 | met |
-| power | at most 60 uW | 45.42 |  |  | met |
+| power | at most 60 uW | 45.46 |  |  | met |
 | channel_typical | at least 100 % | 100 | 100 | 100 | met |
 | channel_corners | at least 100 % | 100 | 100 | 100 | met |
 | csp_stability | at least 60 deg | 69.4 | 70.13 | 70.83 | met |
 | krummenacher_stability | at least 45 deg | 85.51 | 91.09 | 80.42 | met |
-| pdh_stability | at least 45 deg | 69.39 | 67.1 | 79.18 | met |
+| pdh_stability | at least 45 deg | 66.65 | 64.46 | 76.32 | met |
 | startup | at most 200 us | 39.48 | 44.77 | 69.19 | met |
-| pdh_idle_margin (own) | at least 2 LSB | 3.139 | 3 | 2.927 | met |
-| pdh_droop (own) | at most 1 LSB | 0.1013 | 0.795 | 0.06436 | met |
-| pdh_sinkoff_spread (own) | at most 0.5 mV | 0.3952 | 0.3026 | 0.8784 | open |
-| pdh_sample_error (own) | at most 0.25 LSB | 0.07491 | 0.06991 | 0.2685 | open |
+| pdh_idle_margin (own) | at least 2 LSB | 3.142 | 2.98 | 2.95 | met |
+| pdh_droop (own) | at most 1 LSB | 0.1023 | 0.7968 | 0.06489 | met |
+| pdh_sinkoff_spread (own) | at most 0.5 mV | 0.4582 | 0.3032 | 0.742 | open |
+| pdh_sample_error (own) | at most 0.25 LSB | 0.02959 | 0.01096 | 0.1543 | met |
 | ramp_hold (own) | at most 0.2 LSB | 0.01333 | 0.006107 | 0.1117 | met |
 | comparator_delay (own) | at most 3 ns | 0.59 | 2.16 | 0.38 | met |
 | comparator_kickback (own) | at most 0.2 LSB | 0.006116 | 0.00665 | 0.01188 | met |
@@ -100,18 +101,14 @@ run of this revision ended in `SIGNOFF FAIL` on the error below.
 
 The model, logic bench, reset test and OpenROAD flow rows are not built
 yet and print as not measured. The planted fault csp_sink_gate is caught
-by the baseline_shift row. Codes carry a raw offset of about 3 to 5 LSB,
+by the baseline_shift row. Codes carry a raw offset of about 3 to 5.5 LSB,
 the step that HOLD takes when the track sink turns off at the detection,
 since the channel has no trim.
 
-The CI run of this revision took 51 min 15 s on 8 cores, over the 45 min
-that CI allows; the whole-channel runs took 21.8, 25.4 and 26.8 min at
-typical, slow and fast, and were started only after 22 minutes, behind the
-held-voltage testbenches. The gain_ratio_mismatch row ended in an error
-there, because one of its 24 samples stopped with a time step too small
-at reltol 1e-3. The ratio testbench is back at 1e-4 in this revision, the
-setting at which all 24 samples ran in a local sign-off run (3.951 to
-4.032); that change has not yet been through CI.
+The CI run of this revision took 32 min 34 s on 8 cores, against the 45 min
+that CI allows and the 30 min aim. The whole-channel runs took 17.1, 18.1
+and 21.6 min at typical, slow and fast (wall time of each ngspice run,
+one thread each, on the loaded machine) and started 10.5 min into the run.
 
 ## 3. Running
 
