@@ -85,16 +85,12 @@ linearize v(vddd) v(out) v(inp) v(inn) i(VDDA) v(x1.g1) v(x1.g2) v(x1.e1) v(x1.e
 let half = 0.5 * v(vddd)[0]
 let dif = v(inp) - v(inn)
 
-* trip points of both sweeps
+* trip points of the first sweep
 let t1u = vecmin(time + never * (1 - (v(out) gt half) * (time gt 161n) * (time lt 460.5n)))
 let t1d = vecmin(time + never * (1 - (v(out) lt half) * (time gt 460.5n) * (time lt 760.5n)))
-let t2u = vecmin(time + never * (1 - (v(out) gt half) * (time gt 5372n) * (time lt 5671n)))
-let t2d = vecmin(time + never * (1 - (v(out) lt half) * (time gt 5671n) * (time lt 5971n)))
 let start1 = vecmax(v(out) * (time gt 154n) * (time lt 156n))
-let start2 = vecmax(v(out) * (time gt 5374n) * (time lt 5376n))
 let ok1 = (t1u lt 1) * (t1d lt 1) * (start1 lt half)
 let offset_mv = 99
-let drift_lsb = 99
 if ok1 gt 0
   let at = (time ge t1u) * (time lt t1u + tstep)
   let os1u = mean(dif * at) / mean(at) * 1e3
@@ -116,7 +112,11 @@ end
 * ----------------------------------------------------------------------------
 * Drift, recovery and current
 * ----------------------------------------------------------------------------
+let t2u = vecmin(time + never * (1 - (v(out) gt half) * (time gt 5372n) * (time lt 5671n)))
+let t2d = vecmin(time + never * (1 - (v(out) lt half) * (time gt 5671n) * (time lt 5971n)))
+let start2 = vecmax(v(out) * (time gt 5374n) * (time lt 5376n))
 let ok2 = (t2u lt 1) * (t2d lt 1) * (start2 lt half)
+let drift_lsb = 99
 if ok2 gt 0
   let at = (time ge t2u) * (time lt t2u + tstep)
   let os2u = mean(dif * at) / mean(at) * 1e3
