@@ -105,10 +105,14 @@ by the baseline_shift row. Codes carry a raw offset of about 3 to 5.5 LSB,
 the step that HOLD takes when the track sink turns off at the detection,
 since the channel has no trim.
 
-The CI run of this revision took 32 min 34 s on 8 cores, against the 45 min
-that CI allows and the 30 min aim. The whole-channel runs took 17.1, 18.1
-and 21.6 min at typical, slow and fast (wall time of each ngspice run,
-one thread each, on the loaded machine) and started 10.5 min into the run.
+The CI run of this revision took 38 min 41 s on 8 cores, against the 45 min
+that CI allows and the 30 min aim. The whole-channel runs took 20.4, 21.1
+and 25.6 min at typical, slow and fast (wall time of each ngspice run, one
+thread each, on the loaded machine) and started 12.3 min into the run. A
+CI run of the previous commit, with the same circuits and testbench
+figures, took 32 min 34 s, with the channel runs at 17.1, 18.1 and
+21.6 min, so the fast channel run lies within about 2 min of its 25 min
+budget depending on the load of the machine.
 
 ## 3. Running
 
