@@ -39,8 +39,13 @@ CHANNEL = [
 ]
 
 CHANNEL_LOW = [
-    (11.700, 120000, "convert", "full scale, low gain, after reset and range settle"),
-    (15.850, 2000, "convert", "lowest charge, low gain, after full scale"),
+    (21.800, 120000, "convert", "full scale, low gain, 10 us idle after the range settle"),
+    (29.850, 2000, "convert", "lowest charge, low gain, 8 us after full scale"),
+]
+
+CHANNEL_TO_HIGH = [
+    (27.600, 30000, "convert", "full scale, high gain, 10 us idle after the range settle"),
+    (35.650, 500, "convert", "lowest charge, high gain, 8 us after full scale"),
 ]
 
 CHANNEL_SHORT = [
@@ -52,6 +57,7 @@ CHANNEL_SHORT = [
 DECKS = {
     "channel_hits.inc": CHANNEL,
     "channel_low_hits.inc": CHANNEL_LOW,
+    "channel_to_high_hits.inc": CHANNEL_TO_HIGH,
     "channel_short_hits.inc": CHANNEL_SHORT,
 }
 

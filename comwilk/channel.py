@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from comwilk.noise import ELECTRON
+from comwilk.recovery import LSB_VOLTS, value_at
 
 ELECTRONS_PER_LSB = {"high": 117.2, "low": 468.8}
 THRESHOLD_LSB = 3
@@ -17,6 +18,9 @@ HIT_CURRENT = 5e-9                # A; the smallest pulse peaks near 20 nA
 BUSY_LEAD = 200e-9                # detection latency allowed before BUSY rises
 MATCH_TIME = 5e-9                 # a found pulse and its listed case
 MATCH_CHARGE = 0.03
+FULL_SCALE = {"high": 30000, "low": 120000}
+RECOVERY_DELAY = 8e-6
+SETTLED_LEAD = 20e-9              # baseline taken this long before a full-scale hit
 
 # Phases of a busy channel, read from the control lines of the logic. A hit
 # listed under one of them may be dropped while BUSY is high, or converted
@@ -246,6 +250,39 @@ def score(table, vddd, cases):
             if upper.electrons > 1.05 * lower.electrons and upper.code <= lower.code:
                 result.order_faults.append((lower, upper))
     return result
+
+
+def smallest_code_error_lsb(result):
+    """Largest distance of the smallest hit of each range from its nominal code.
+
+    The smallest hit clears the threshold by little more than 1 LSB, so a
+    baseline that moved between the threshold sample and the hit shows in
+    its code first.
+    """
+    smallest = {}
+    for hit in result.required:
+        if hit.range not in smallest or hit.electrons < smallest[hit.range].electrons:
+            smallest[hit.range] = hit
+    if not smallest:
+        raise ValueError("the run holds no hit that must convert")
+    missing = [hit for hit in smallest.values() if hit.code is None]
+    if missing:
+        raise ValueError(f"hit at {missing[0].time * 1e6:.3f} us has no code")
+    return max(abs(hit.code - hit.expected_code) for hit in smallest.values())
+
+
+def baseline_error_lsb(time, csp_out, result, lsb=LSB_VOLTS):
+    """CSP output 8 us after each full-scale hit against its level before the hit."""
+    full = [hit for hit in result.required
+            if abs(hit.electrons - FULL_SCALE[hit.range]) <= MATCH_CHARGE * FULL_SCALE[hit.range]]
+    if not full:
+        raise ValueError("the run holds no full-scale hit that must convert")
+    errors = []
+    for hit in full:
+        before = value_at(time, csp_out, hit.time - SETTLED_LEAD)
+        after = value_at(time, csp_out, hit.time + RECOVERY_DELAY)
+        errors.append(abs(after - before) / lsb)
+    return max(errors)
 
 
 def report(result):

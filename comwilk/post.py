@@ -53,6 +53,11 @@ def post_channel(folder, arguments):
     for line in channel.report(result):
         print(line)
     print(f"converted_pct = {result.converted_pct:.1f}")
+    if arguments.settling:
+        analog = read_table(folder / "analog.txt")
+        print(f"smallest_code_lsb = {channel.smallest_code_error_lsb(result):.2f}")
+        error = channel.baseline_error_lsb(analog["time"], analog["csp_out"], result)
+        print(f"baseline_lsb = {error:.2f}")
 
 
 # Re-arm after a full-scale hit, in cycles of 10 ns: detection, then WAIT_PEAK
@@ -102,6 +107,8 @@ def main(argv=None):
     parser.add_argument("--folder", type=Path, default=None)
     parser.add_argument("--cases", type=Path, default=None,
                         help="include of the channel testbench that lists its hits")
+    parser.add_argument("--settling", action="store_true",
+                        help="also judge the smallest codes and the baseline 8 us after full scale")
     arguments = parser.parse_args(argv)
     folder = arguments.folder or run_folder()
     try:

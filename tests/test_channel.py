@@ -233,3 +233,56 @@ def test_garbled_case_list_fails(tmp_path, text):
 def test_missing_case_list_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         channel.read_cases(tmp_path / "none.inc")
+
+
+def full_scale_then_small(full_code, small_code, small=500):
+    run = Run(12e-6)
+    run.hit(0.5e-6, 30000)
+    run.busy(0.52e-6, 4.0e-6)
+    run.valid(3.0e-6, full_code)
+    run.hit(8.55e-6, small)
+    run.busy(8.57e-6, 9.5e-6)
+    run.valid(9.0e-6, small_code)
+    return run
+
+
+@pytest.mark.parametrize("code, error", [(8, 8 - 500 / 117.2 + 3 - 3.8), (2, 2 - 500 / 117.2 + 3 - 3.8)])
+def test_smallest_code_error_in_both_directions(code, error):
+    result = full_scale_then_small(nominal(30000), code).score()
+    assert channel.smallest_code_error_lsb(result) == pytest.approx(abs(error))
+
+
+def test_smallest_code_error_takes_the_smallest_hit_of_each_range():
+    # the 500 e- hit is off by 3 codes; the full-scale hit by 1 code
+    run = full_scale_then_small(nominal(30000) - 1, nominal(500) + 3)
+    expected = abs(nominal(500) + 3 - run.score().hits[1].expected_code)
+    assert channel.smallest_code_error_lsb(run.score()) == pytest.approx(expected)
+
+
+def test_smallest_code_error_without_a_code_fails():
+    run = full_scale_then_small(nominal(30000), nominal(500))
+    run.table["valid"][run.span(8.9e-6, 9.2e-6)] = 0
+    with pytest.raises(ValueError):
+        channel.smallest_code_error_lsb(run.score())
+
+
+@pytest.mark.parametrize("offset_lsb", [3.0, -3.0])
+def test_baseline_error_8_us_after_full_scale_in_both_signs(offset_lsb):
+    run = full_scale_then_small(nominal(30000), nominal(500))
+    csp_out = np.full_like(run.time, 0.44)
+    csp_out[run.span(8.4e-6, 8.6e-6)] += offset_lsb * channel.LSB_VOLTS
+    error = channel.baseline_error_lsb(run.time, csp_out, run.score())
+    assert error == pytest.approx(3.0, abs=1e-6)
+
+
+def test_baseline_error_needs_a_full_scale_hit():
+    run = two_hits()
+    with pytest.raises(ValueError):
+        channel.baseline_error_lsb(run.time, np.full_like(run.time, 0.44), run.score())
+
+
+def test_baseline_error_needs_the_waveform_8_us_later():
+    run = full_scale_then_small(nominal(30000), nominal(500))
+    short = run.time < 8.0e-6
+    with pytest.raises(ValueError):
+        channel.baseline_error_lsb(run.time[short], np.full(short.sum(), 0.44), run.score())
