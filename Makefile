@@ -9,7 +9,7 @@ CORNER  ?= typical
 
 RTL := rtl/wilkinson_ctrl.sv rtl/wilkinson_cosim.sv
 
-.PHONY: all setup cosim pytest test signoff channel bench clean
+.PHONY: all setup cosim pytest test signoff channel bench range-corners crossings clean
 
 all: cosim
 
@@ -58,6 +58,22 @@ channel: cosim
 
 bench: cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Sweeps outside CI
+# ----------------------------------------------------------------------------
+# The change from low to high gain at the corners that CI leaves out, and
+# the range testbenches at the crossings of the specification's ranges.
+CROSSINGS := slow_hot,fast_hot_low,fast_wcs,slow_bcs
+RANGE_BENCHES := range channel_low channel_to_high
+
+range-corners: cosim
+	signoff sim $(CONFIG) channel_to_high --corner slow,fast --out build/range-corners
+	cat build/range-corners/spec/table.md
+
+crossings: cosim
+	signoff sim sweeps/crossings.toml $(RANGE_BENCHES) --corner $(CROSSINGS) --out build/crossings
+	cat build/crossings/spec/table.md
 
 clean:
 	rm -rf build

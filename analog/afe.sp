@@ -2,7 +2,7 @@
 * afe.sp  analog front end with its switch drivers
 * ----------------------------------------------------------------------------
 
-.subckt afe IN IBIAS CLK_BUF RANGE_L TRACK_L ARM_L DISCHARGE_L HOLD_OFF_B_L
+.subckt afe IN IBIAS CLK_BUF RANGE_L PLATE_REL_L TRACK_L ARM_L DISCHARGE_L HOLD_OFF_B_L
 + RAMP_RST_L RAMP_EN_L COMP_EN_L COMP_OUT FOLLOW CSP_OUT HOLD RAMP VDDA VDDD VSS
 
 * ----------------------------------------------------------------------------
@@ -10,8 +10,8 @@
 * ----------------------------------------------------------------------------
 Xbias IBIAS VREF_IN VREF_PARK VREF_K IB_CSP IB_KRUM IB_PDH IB_RAMP IB_COMP
 +     VDDA VSS bias
-Xcsp  IN CSP_OUT RANGE_A RANGE_B VREF_IN VREF_PARK VREF_K IB_CSP IB_KRUM
-+     VDDA VSS csp
+Xcsp  IN CSP_OUT RANGE_A RANGE_B PLATE_GND VREF_IN VREF_PARK VREF_K IB_CSP
++     IB_KRUM VDDA VSS csp
 Xpdh  CSP_OUT HOLD FOLLOW TRACK_A ARM_A COMP_OUT DISCHARGE_A HOLD_OFF_B_A IB_PDH
 +     VDDA VDDD VSS pdh
 Xramp RAMP HOLD RAMP_RST_A RAMP_EN_A RAMP_EN_B IB_RAMP VDDA VSS ramp
@@ -41,6 +41,7 @@ Xclk_comp CLK_COMP CLK_BUF COMP_EN_L VDDD VSS sg13g2_nor2b_1
 * ----------------------------------------------------------------------------
 Xdrv_range     RANGE_A      RANGE_L      VDDD VSS sg13g2_buf_1
 Xdrv_range_b   RANGE_B      RANGE_A      VDDD VSS sg13g2_inv_1
+Xdrv_plate_gnd PLATE_GND    RANGE_B PLATE_REL_L VDDD VSS sg13g2_nand2_1
 Xdrv_track     TRACK_A      TRACK_L      VDDD VSS sg13g2_buf_1
 Xdrv_arm       ARM_A        ARM_L        VDDD VSS sg13g2_buf_1
 Xdrv_discharge DISCHARGE_A  DISCHARGE_L  VDDD VSS sg13g2_buf_1

@@ -2,7 +2,7 @@
 * csp.sp  charge-sensitive preamplifier with Krummenacher feedback
 * ----------------------------------------------------------------------------
 
-.subckt csp IN OUT RANGE RANGE_B VREF_IN VREF_PARK VREF_K IB_CSP IB_KRUM VDDA VSS
+.subckt csp IN OUT RANGE RANGE_B PLATE_GND VREF_IN VREF_PARK VREF_K IB_CSP IB_KRUM VDDA VSS
 
 * ----------------------------------------------------------------------------
 * Amplifier bias
@@ -78,15 +78,18 @@ XCF16 plate  OUT  cap_cmim w=1.72u l=1.72u
 * T-switch
 * The switches are transmission gates. VREF_IN reaches 0.67 V at the slow
 * corner, where an NMOS alone has 0.41 V of gate drive and leaves the 40 fF
-* of the low-gain units behind the peak.
-XS1   IN     RANGE   tee   VSS  sg13_lv_nmos w=1u l=0.5u ng=1   ; series, small to keep IN light in high gain
-XS1P  IN     RANGE_B tee   VDDA sg13_lv_pmos w=4u l=0.13u ng=2  ; series, about 5 kohm at the slow corner, short for the least IN capacitance
-XS2   tee    RANGE   plate VSS  sg13_lv_nmos w=1u l=0.5u ng=1   ; series
-XS2P  tee    RANGE_B plate VDDA sg13_lv_pmos w=4u l=0.13u ng=2  ; series, matched to XS1P
-XS3   tee    RANGE_B VREF_PARK VSS  sg13_lv_nmos w=2u l=0.5u ng=2  ; parks the middle node
-XS3P  tee    RANGE   VREF_PARK VDDA sg13_lv_pmos w=2u l=0.13u ng=1 ; parks the middle node at the slow corner
-XS4   plate  RANGE_B VREF_PARK VSS  sg13_lv_nmos w=4u l=0.5u ng=4  ; wide, the 40 fF plate follows OUT otherwise
-XS4P  plate  RANGE   VREF_PARK VDDA sg13_lv_pmos w=4u l=0.13u ng=2 ; holds the plate where XS4 has little gate drive
+* of the low-gain units behind the peak. Every charge that a switch injects
+* into IN, tee or plate ends on the feedback capacitors at a change to low
+* gain, as a hit would, so the series NMOS and PMOS are sized to cancel at
+* typical and the park switches are short.
+XS1   IN     RANGE   tee   VSS  sg13_lv_nmos w=1.5u l=0.5u ng=1 ; series, small to keep IN light in high gain
+XS1P  IN     RANGE_B tee   VDDA sg13_lv_pmos w=3u l=0.13u ng=2  ; series, about 5 kohm at the slow corner, short for the least IN capacitance
+XS2   tee    RANGE   plate VSS  sg13_lv_nmos w=1.5u l=0.5u ng=1 ; series
+XS2P  tee    RANGE_B plate VDDA sg13_lv_pmos w=3u l=0.13u ng=2  ; series, matched to XS1P
+XS3   tee    RANGE_B VREF_PARK VSS  sg13_lv_nmos w=0.5u l=0.13u ng=1 ; parks the middle node
+XS3P  tee    RANGE   VREF_PARK VDDA sg13_lv_pmos w=1u l=0.13u ng=1   ; parks the middle node at the slow corner
+XS4   plate  RANGE_B VREF_PARK VSS  sg13_lv_nmos w=1u l=0.13u ng=1   ; the 40 fF plate loads OUT in high gain
+XS4P  plate  RANGE   VREF_PARK VDDA sg13_lv_pmos w=2u l=0.13u ng=1   ; holds the plate where XS4 has little gate drive
 
 * range input load, keeps the feedback factor in low gain
 * XCA sets the low-gain rise to that of the high gain (50 % at 7.9 against
@@ -94,7 +97,7 @@ XS4P  plate  RANGE   VREF_PARK VDDA sg13_lv_pmos w=4u l=0.13u ng=2 ; holds the p
 * 7 to 9 mV in a way that depends on the rise, so a mismatch in shape
 * between the ranges turns into a gain ratio error.
 XCA   IN     cadd cap_cmim w=15.5u l=15.5u
-XSA   cadd   RANGE   VSS   VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; short and narrow, its off-state noise reaches IN through XCA
+XSA   cadd   PLATE_GND VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; short and narrow, its off-state noise reaches IN through XCA
 
 * ----------------------------------------------------------------------------
 * Krummenacher bias
@@ -110,11 +113,13 @@ XMK5  kbn    VREF_K kref VDDA  sg13_lv_pmos w=4u l=1u ng=4   ; XT4A density, hol
 XMK4  kbn    kbn   VSS  VSS   sg13_lv_nmos w=0.6u l=10u ng=4 ; sink reference diode, narrow so its Vds stays above 4 kT/q when hot
 XT6B  X      kbn   VSS  VSS   sg13_lv_nmos w=0.15u l=10u ng=1 ; Ip, one finger
 
-* XT6C is switched at its source, because kbn sits only 85 mV above VSS at
-* the fast corner. A grounded gate would still let XT6C draw about 3 nA from
-* X in high gain, which moves the baseline by 35 mV.
-XT6C  X      kbn   s6c  VSS   sg13_lv_nmos w=0.45u l=10u ng=3 ; 3Ip more in low gain
-XSG1  s6c    RANGE VSS  VSS   sg13_lv_nmos w=0.3u l=0.13u ng=1 ; source switch, short for the highest off threshold
+* XT6C conducts in both ranges and only its drain is steered, to VDDA in
+* high gain. Switched at its source it moved its channel charge through X
+* at every range change, and a grounded gate would not turn it off, since
+* kbn sits only 85 mV above VSS at the fast corner.
+XT6C  sc     kbn   VSS  VSS   sg13_lv_nmos w=0.45u l=10u ng=3  ; 3Ip more in low gain
+XSC1  X      RANGE sc   VSS   sg13_lv_nmos w=0.15u l=0.13u ng=1 ; steers 3Ip from X in low gain
+XSC2  sc     RANGE VDDA VDDA  sg13_lv_pmos w=0.15u l=0.13u ng=1 ; and from VDDA in high gain
 
 * ----------------------------------------------------------------------------
 * Krummenacher feedback
@@ -136,12 +141,29 @@ XT6A6 s6a5   X s6a6   VSS sg13_lv_nmos w=0.15u l=10u ng=1
 XT6A7 s6a6   X s6a7   VSS sg13_lv_nmos w=0.15u l=10u ng=1
 XT6A8 s6a7   X VSS    VSS sg13_lv_nmos w=0.15u l=10u ng=1
 
+* XT6D sinks 3Ip more from IN in low gain at the same X, so that X keeps
+* its level at a range change instead of slewing 150 mV through Cint. It
+* conducts in both ranges and only its drain is steered, to VDDA in high
+* gain, because a 27 um channel switched on or off moves its charge
+* through IN for microseconds. Its gate adds about 30 fF to X in both
+* ranges.
+XT6D1 sd     X s6d1   VSS sg13_lv_nmos w=0.15u l=8.9u ng=1 ; a third of the T6A length for 3Ip
+XT6D2 s6d1   X s6d2   VSS sg13_lv_nmos w=0.15u l=8.9u ng=1
+XT6D3 s6d2   X VSS    VSS sg13_lv_nmos w=0.15u l=8.9u ng=1
+XSD1  IN     RANGE sd   VSS  sg13_lv_nmos w=0.15u l=0.5u ng=1 ; NMOS alone, so VDDA has no leakage path into IN; a cascode where its drive is low
+XSD2  sd     RANGE VDDA VDDA sg13_lv_pmos w=0.15u l=0.13u ng=1
+
 * Cint units, 0.15 pF in high gain and 0.6 pF in low gain
 XCI0  X      VSS   cap_cmim w=10u l=10u
 XCI1  X      cint  cap_cmim w=10u l=10u
 XCI2  X      cint  cap_cmim w=10u l=10u
 XCI3  X      cint  cap_cmim w=10u l=10u
-XSI   cint   RANGE VSS   VSS  sg13_lv_nmos w=1u l=0.5u ng=1
+XSI   cint   PLATE_GND VSS VSS sg13_lv_nmos w=0.15u l=1u ng=1 ; small for little injection into X
+
+* The floating plates cint and cadd are grounded in reset as well as in low
+* gain (PLATE_GND). Left floating from power-up they follow X and IN up
+* with the supplies and keep that charge for milliseconds, and a change to
+* low gain then pulls X down by 0.2 V and puts 0.2 pC into IN.
 
 * ----------------------------------------------------------------------------
 * Parasitic estimates
@@ -158,5 +180,7 @@ Cw_vcn1  vcn1  VSS  1f
 Cw_dref  dref  VSS  2f
 Cw_plate plate VSS  2f
 Cw_kt    ktail VSS  1f
+Cw_sd    sd    VSS  1f
+Cw_sc    sc    VSS  1f
 
 .ends csp

@@ -44,6 +44,8 @@ Xclk_buf CLK_BUF CLK VDDD 0 sg13g2_buf_2
 * hold the sink off.
 Vrange   RANGE_SRC 0 {range_level*vddd}
 Rrange   RANGE_SRC RANGE_L 1k
+Vplate   PLATE_SRC 0 {vddd}
+Rplate   PLATE_SRC PLATE_REL_L 1k
 Vdis     DIS_SRC   0 pwl(0 {vddd} {edge + period} {vddd} {edge + period + 0.2n} 0)
 Rdis     DIS_SRC   DISCHARGE_L 1k
 Vrrst    RRST_SRC  0 pwl(0 {vddd} {t_open} {vddd} {t_open + 0.2n} 0)
@@ -73,7 +75,7 @@ Isensor IN 0 pwl(0 0 {t_hit} 0 {t_hit + 0.2n} {charge*qe/width}
 * baseline; without it the search fails at the slow corner.
 .nodeset v(hold)=0.44 v(ramp)=0.44
 
-Xafe IN IBIAS CLK_BUF RANGE_L TRACK_L ARM_L DISCHARGE_L HOLD_OFF_B_L
+Xafe IN IBIAS CLK_BUF RANGE_L PLATE_REL_L TRACK_L ARM_L DISCHARGE_L HOLD_OFF_B_L
 +    RAMP_RST_L RAMP_EN_L COMP_EN_L COMP_OUT FOLLOW CSP_OUT HOLD RAMP
 +    VDDA VDDD 0 afe
 Ccomp_load   COMP_OUT 0 2f

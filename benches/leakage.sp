@@ -42,7 +42,7 @@ Ileak   0  in {ileak}
 Iq      in 0 0
 Cpdh    out 0 20f    ; PDH input gate stand-in
 
-Xcsp in out range range_b vref_in vref_park vref_k ib_csp ib_krum vdda 0 csp
+Xcsp in out range range_b range vref_in vref_park vref_k ib_csp ib_krum vdda 0 csp
 
 .options method=gear reltol=1e-4
 .control

@@ -47,7 +47,7 @@ Ileak   0  in dc {ileak} ac {inject*1u}
 Iq      in 0 0
 Cpdh    out 0 20f    ; PDH input gate stand-in
 
-Xcsp in out range range_b vref_in vref_park vref_k ib_csp ib_krum vdda 0 csp
+Xcsp in out range range_b range vref_in vref_park vref_k ib_csp ib_krum vdda 0 csp
 
 .include $ROOT/analog/pdh.sp
 

@@ -3,14 +3,15 @@ comwilk range change of the front end after power-up
 * range.sp  CSP settling after each range change, from power-up
 * ----------------------------------------------------------------------------
 * The controls follow the logic. Supplies and IBIAS ramp up in reset, which
-* holds DISCHARGE, TRACK, HOLD_OFF_B and RAMP_RST high, in high gain. Reset
-* is held past the start-up of the front end, which takes over 200 us at
-* ss, 1.08 V and 70 C, so that the front end has settled when reset is
-* released at t_release. RANGE rises three cycles later, as the
-* synchroniser passes it on. The other controls keep their reset levels,
-* which are also those of the range settle, and RANGE falls again at
-* t_back. Each change prints the time the CSP output takes to come within
-* 1 LSB of its level at the end of that range.
+* holds DISCHARGE, TRACK, HOLD_OFF_B and RAMP_RST high and the low-gain
+* plates grounded, in high gain. Reset is held past the start-up of the
+* front end, which takes over 200 us at ss, 1.08 V and 70 C, so that the
+* front end has settled when reset is released. At t_release the plates are
+* released and RANGE rises three cycles later, as the synchroniser passes
+* it on. The other controls keep their reset levels, which are also those
+* of the range settle, and RANGE falls again at t_back. Each change prints
+* the time the CSP output takes to come within 1 LSB of its level at the
+* end of that range.
 
 .include $ROOT/analog/afe.sp
 .options method=gear reltol=1e-3
@@ -35,6 +36,8 @@ Rbias IBIAS 0 100meg
 Vrange   RANGE_SRC 0 pwl(0 0 {t_low} 0 {t_low + 0.2n} {vddd}
 +                        {t_back} {vddd} {t_back + 0.2n} 0)
 Rrange   RANGE_SRC RANGE_L 1k
+Vplate   PLATE_SRC 0 pwl(0 0 {t_release} 0 {t_release + 0.2n} {vddd})
+Rplate   PLATE_SRC PLATE_REL_L 1k
 Vreset   RESET_SRC 0 pwl(0 0 {t_ramp} {vddd})
 Rdis     RESET_SRC DISCHARGE_L 1k
 Rtrack   RESET_SRC TRACK_L 1k
@@ -50,7 +53,7 @@ Rclk     CLK_BUF   0 1k
 * ----------------------------------------------------------------------------
 Csensor IN 0 100f
 
-Xafe IN IBIAS CLK_BUF RANGE_L TRACK_L ARM_L DISCHARGE_L HOLD_OFF_B_L
+Xafe IN IBIAS CLK_BUF RANGE_L PLATE_REL_L TRACK_L ARM_L DISCHARGE_L HOLD_OFF_B_L
 +    RAMP_RST_L RAMP_EN_L COMP_EN_L COMP_OUT FOLLOW CSP_OUT HOLD RAMP
 +    VDDA VDDD 0 afe
 Ccomp_load   COMP_OUT 0 2f

@@ -20,7 +20,7 @@ Vrange   RANGE_SRC 0 pwl(0 {powered*range_level*vddd} {ramp_time} {range_level*v
 Rrange   RANGE_SRC RANGE_L 1k
 * The logic holds its reset state while the supplies come up: DISCHARGE,
 * RAMP_RST, TRACK and HOLD_OFF_B high, so that HOLD and RAMP follow the CSP
-* output rather than floating.
+* output rather than floating, and the low-gain plates grounded.
 Vdis     DIS_SRC  0 pwl(0 {powered*vddd} {ramp_time} {vddd})
 Rdis     DIS_SRC  DISCHARGE_L 1k
 Vtrack   TRK_SRC  0 pwl(0 {powered*vddd} {ramp_time} {vddd})
@@ -30,13 +30,14 @@ Rhoff    HOFF_SRC HOLD_OFF_B_L 1k
 Vrrst    RRST_SRC 0 pwl(0 {powered*vddd} {ramp_time} {vddd})
 Rrrst    RRST_SRC RAMP_RST_L 1k
 Rarm     ARM_L     0 1k
+Rplate   PLATE_REL_L 0 1k
 Rren     RAMP_EN_L 0 1k
 Rcen     COMP_EN_L 0 1k
 Rclk     CLK_BUF   0 1k
 
 Csensor IN 0 100f
 
-Xafe IN IBIAS CLK_BUF RANGE_L TRACK_L ARM_L DISCHARGE_L HOLD_OFF_B_L
+Xafe IN IBIAS CLK_BUF RANGE_L PLATE_REL_L TRACK_L ARM_L DISCHARGE_L HOLD_OFF_B_L
 +    RAMP_RST_L RAMP_EN_L COMP_EN_L COMP_OUT FOLLOW CSP_OUT HOLD RAMP
 +    VDDA VDDD 0 afe
 

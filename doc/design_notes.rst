@@ -88,6 +88,77 @@ the PDH's response to range-dependent pulse shapes. With matched shapes
 four samples at typical gave 3.986 to 4.007 (two-point slopes, scratch
 front-end deck).
 
+1.9 Channel ready before the CSP settled after a range change
+-------------------------------------------------------------
+
+After a change of RANGE the logic holds BUSY for its 1000-cycle range
+settle and one full ZERO, about 11.4 us, but the CSP needed far longer.
+In the range testbench (front end at the logic's control levels, reset
+held 400 us from power-up, schematic) the CSP output came within 1 LSB
+of its settled level 27.9, 32.3 and 18.9 us after the change to low
+gain and 37.2, 11.7 and 37.4 us after the change back, at typical, slow
+and fast. Three causes added up.
+
+- T6A alone carried 4Ip in low gain, so X sat 150 mV higher there and
+  slewed through Cint on a few nA at every change.
+- The bottom plates of XCA and of the three switched Cint units floated
+  in high gain. They follow IN and X up with the supplies and keep that
+  charge for milliseconds: after 100 us of reset cadd stood at 0.59 V and
+  cint at 0.30 V (typical). The first change to low gain grounded them,
+  put about 0.2 pC into IN and pulled X down by about 0.2 V.
+- The switches injected charge that ends on the feedback capacitors.
+  At a change to low gain the CSP output stepped up by 0.19 V at
+  typical, about 10 fC or a 60 ke- hit, most of it from the 4 um by
+  0.5 um plate switch XS4 and the 4 um PMOS of the series switches.
+  XT6C, switched at its source, moved its channel charge through X.
+
+XT6D, a third of the T6A length, now sinks 3Ip more from IN in low gain,
+so X keeps its level (1.3 mV apart between the ranges at typical).
+Switched at its source like XT6C, its 27 um channel gave up its charge
+through IN for several microseconds at each change to high gain and
+held the CSP output at the rail, so it conducts in both ranges and its
+drain is steered to VDDA in high gain. XT6C is steered the same way.
+Steering the tail device XMK2 as well lowered the high-gain peak by
+0.7 %, so XMK2 keeps its gate switch. The series switches of the
+T-switch are 1.5 um NMOS and 3 um PMOS, whose injected charges cancel at
+typical, so that their output step at a change to low gain fell from
+90 mV to a few mV, and the park switches are short. The logic has a new output, plate_release, low in reset, and
+the front end grounds cadd and cint while it is low as well as in low
+gain, so the plates leave reset with the charge of a settled front end.
+These were scratch copies of a front-end range deck from the operating
+point at typical, slow and fast, schematic.
+
+A switched load on the CSP output in place of XCA, which needs no
+floating plate at the input, was tried. With the low-gain rise matched
+to the high-gain one, the peak ratio of the CSP came out 3.93, 3.91 and
+3.85 at typical, slow and fast, against 4.065, 4.063 and 4.052 with XCA
+(scratch peaking deck, 15 and 60 ke-), because the output load does not
+share the feedback factor's dependence on the corners. XCA stays.
+
+The range testbench now gives 2.87, 4.13 and 2.03 us after the change to
+low gain and 0.21, 1.12 and 0.56 us after the change back, at typical,
+slow and fast, and at most 5.4 us at the crossings (ss at 70 C, ff at
+70 C and 1.08 V, ff with wcs passives and ss with bcs passives,
+``make crossings``). The channel testbenches of a change at reset release
+(channel_low) and of a change back to high gain (channel_to_high) stay
+idle for 10 us once ready, then take a full-scale hit and the smallest
+charge 8 us later. Both convert every hit with no VALID unasked at
+typical, slow and fast and at three of the crossings, with the smallest
+code within 1.93 LSB of nominal and the CSP output 8 us after full scale
+within 1.3 LSB of its level before the hit (schematic, the slow and fast
+runs of channel_to_high by ``make range-corners``). At ff with wcs
+passives the channel converts none of the hits of either testbench, and
+none of the short channel run in high gain either, where no range
+change takes place: the samples keep spoiling and BUSY falls only for
+32-cycle gaps. The earlier CSP did the same there (channel_low and
+channel_short testbenches), and that crossing stands in the pending list. Both channel
+testbenches start from the operating point, where the floating plates
+of the earlier CSP have relaxed to VSS, and both passed with it at
+typical and slow; the power-up is covered by the range testbench (note
+3.13). Grounding the plates in reset slows the start-up in high gain,
+which now settles in 89.5, 113 and 72.8 us at typical, slow and fast
+against 39.5, 44.8 and 69.2 us before (startup testbench).
+
 2. Conversion control
 =====================
 
@@ -298,6 +369,19 @@ its filter, and in the reset state HOLD and FOLLOW cycle under the
 discharge sink until then. The same happened with the earlier ramp and
 without the clock wire load. A 10 ns step limit carries the run through
 it (scratch copy of the testbench at slow, and the testbench itself).
+
+3.13 Whole-channel run from power-up over its time limit
+--------------------------------------------------------
+
+A whole-channel run that ramps the supplies and holds reset with the
+clock stopped for 100 us, then converts as the range change cases do,
+had not finished after 30 minutes at typical. With a 20 ns step limit
+its first 20 us still took more than 6 minutes, and 20 us of reset with
+the clock running took more than 5 minutes. The channel testbenches of
+the range change start from the operating point instead, and the range
+testbench of the front end, which runs 500 us from power-up in about
+2.5 minutes, covers the charge that the supply ramp leaves on floating
+nodes.
 
 4. Peak detector
 ================

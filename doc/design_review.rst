@@ -308,3 +308,9 @@ first-cut PDH made while checking the first.
        finds BUSY high scores as a miss.
      - channel bench, channel_low bench; the post-processing prints
        whether each case landed where it was listed.
+   * - 23
+     - After a RANGE change BUSY falls while the CSP still settles: X
+       slews 150 mV, and plates floating since power-up discharge into IN.
+     - blocks channel rows
+     - XT6D holds X; steered sinks; plates grounded in reset.
+     - range_settle; channel_low, channel_to_high benches.

@@ -37,7 +37,8 @@ module wilkinson_ctrl #(
     output logic       ramp_rst,
     output logic       ramp_en,
     output logic       comp_en,
-    output logic       range_q
+    output logic       range_q,
+    output logic       plate_release
 );
 
     // ------------------------------------------------------------------------
@@ -306,6 +307,13 @@ module wilkinson_ctrl #(
             if (state_next == RANGE_WAIT && new_phase)
                 range_q <= range_synced;
         end
+    end
+
+    // The floating plates of the low-gain capacitors stay grounded in reset,
+    // so that they leave it with the charge of a settled front end.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) plate_release <= 1'b0;
+        else        plate_release <= 1'b1;
     end
 
     // ------------------------------------------------------------------------

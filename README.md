@@ -143,6 +143,14 @@ make test
 One bench at one corner runs with `make bench BENCH=noise CORNER=slow`.
 CI runs `.ci/run`, which installs what it uses and then runs `make test`.
 
+Two sweeps run outside CI, in about 20 and 40 minutes on 8 cores, and
+their results are recorded in the design notes (note 1.9).
+`make range-corners` runs the change from low to high gain at the slow
+and fast corners, which CI runs at typical only. `make crossings` runs
+the range testbenches at the crossings of the specification's ranges,
+defined in `sweeps/crossings.toml`: ss at 70 C, ff at 70 C and 1.08 V,
+and each process against the other extreme of the passives.
+
 ## 4. Open items
 
 Every row of the specification that is not met yet, and every part that is
