@@ -6,8 +6,8 @@ capacitors). A charge-sensitive preamplifier with Krummenacher leakage
 compensation integrates the sensor charge, a peak detector holds the pulse
 height, and a Wilkinson converter ramps a capacitor from an auto-zeroed
 threshold while a Gray counter runs on the 100 MHz clock. The count at the
-comparator crossing is the 8-bit code. A pin selects high gain (0.5 to
-30 ke-) or low gain (2 to 120 ke-).
+comparator crossing is the 8-bit code. RANGE low selects high gain (0.5
+to 30 ke-) and RANGE high selects low gain (2 to 120 ke-).
 
 ## 1. Block diagram
 
@@ -103,7 +103,10 @@ The model, logic bench, reset test and OpenROAD flow rows are not built
 yet and print as not measured. The planted fault csp_sink_gate is caught
 by the baseline_shift row. Codes carry a raw offset of about 3 to 5.5 LSB,
 the step that HOLD takes when the track sink turns off at the detection,
-since the channel has no trim.
+since the channel has no trim. In high gain the threshold lies 3 LSB,
+about 350 e-, above the baseline, within about three times its rms
+noise, so noise alone starts conversions, each with a small code and its
+dead time, at a rate that is not estimated yet.
 
 The CI run of this revision took 38 min 41 s on 8 cores, against the 45 min
 that CI allows and the 30 min aim. The whole-channel runs took 20.4, 21.1
