@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from comwilk.noise import ELECTRON
-from comwilk.recovery import LSB_VOLTS, value_at
+from comwilk.recovery import LSB_VOLTS, RECOVERY_DELAY, value_at
 
 ELECTRONS_PER_LSB = {"high": 117.2, "low": 468.8}
 THRESHOLD_LSB = 3
@@ -19,7 +19,6 @@ BUSY_LEAD = 200e-9                # detection latency allowed before BUSY rises
 MATCH_TIME = 5e-9                 # a found pulse and its listed case
 MATCH_CHARGE = 0.03
 FULL_SCALE = {"high": 30000, "low": 120000}
-RECOVERY_DELAY = 8e-6
 SETTLED_LEAD = 20e-9              # baseline taken this long before a full-scale hit
 
 # Phases of a busy channel, read from the control lines of the logic. A hit

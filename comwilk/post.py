@@ -72,7 +72,6 @@ REARM_DELAY = (1.5 + 12 + 256 + 1 + FULL_ZERO) * CYCLE
 REZERO_FAST = (32 + SHORT_ZERO) * CYCLE
 REZERO_WINDOW = (512 - FULL_ZERO) * CYCLE
 REZERO_SLOW = (256 + SHORT_ZERO) * CYCLE
-RECOVERY_DELAY = 8e-6
 
 
 def post_recovery(folder, arguments):
@@ -81,7 +80,7 @@ def post_recovery(folder, arguments):
         table = read_table(folder / f"recovery_{name}.txt")
         time, out = table["time"], table["out"]
         base = read_table(folder / f"recovery_{name}_base.txt")
-        instant = hit_time + RECOVERY_DELAY
+        instant = hit_time + recovery.RECOVERY_DELAY
         baseline = recovery.value_at(base["time"], base["out"], instant)
         residual = recovery.residual_lsb(time, out, instant, baseline)
         crossings = recovery.rearm_crossings(time, out, hit_time + REARM_DELAY,

@@ -5,6 +5,7 @@
 import numpy as np
 
 LSB_VOLTS = 0.36 / 256
+RECOVERY_DELAY = 8e-6             # back within 2 LSB of baseline by then
 
 
 def value_at(time, value, instant):
