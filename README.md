@@ -68,22 +68,22 @@ pending list.
 
 | row | limit | typical | slow | fast | status |
 |-----|-------|---------|------|------|--------|
-| enc_high | at most 150 e- rms | 128.3 | 124.6 | 146.8 | met |
-| enc_high_stretch | at most 100 e- rms | 128.3 | 124.6 | 146.8 | stretch, missed |
-| inl_held_high | at most 1 % FS | 0.3976 | 0.6676 | 0.2027 | met |
-| inl_held_low | at most 1 % FS | 0.1818 | 0.2009 | 0.4504 | met |
-| gain_ratio | 3.92 to 4.08 | 4.001 | 4.04 | 4.012 | met |
-| gain_ratio_mismatch | 3.92 to 4.08 | 3.977 to 4.024 | 4.009 to 4.029 | 3.988 to 4.028 | met |
-| baseline_shift | at most 15 mV | 3.319 | 2.553 | 10.32 | met |
-| peaking_time | at most 60 ns | 21.53 | 22.57 | 20.93 | met |
-| recovery | at most 2 LSB | 1.399 | 1.329 | 1.591 | met |
-| power | at most 60 uW | 45.46 |  |  | met |
-| channel_typical | at least 100 % | 100 | 100 | 100 | met |
+| enc_high | at most 150 e- rms | 129.2 | 125.4 | 147.3 | met |
+| enc_high_stretch | at most 100 e- rms | 129.2 | 125.4 | 147.3 | stretch, missed |
+| inl_held_high | at most 1 % FS | 0.3885 | 0.6062 | 0.2016 | met |
+| inl_held_low | at most 1 % FS | 0.1751 | 0.2346 | 0.451 | met |
+| gain_ratio | 3.92 to 4.08 | 3.994 | 4.017 | 4.009 | met |
+| gain_ratio_mismatch | 3.92 to 4.08 | 3.975 to 4.014 | 3.958 to 4.018 | 3.985 to 4.028 | met |
+| baseline_shift | at most 15 mV | 2.209 | 1.483 | 7.884 | met |
+| peaking_time | at most 60 ns | 21.63 | 22.39 | 21.07 | met |
+| recovery | at most 2 LSB | 1.394 | 1.358 | 1.178 | met |
+| power | at most 60 uW | 45.51 |  |  | met |
+| channel_typical | at least 100 % | 100 |  |  | met |
 | channel_corners | at least 100 % | 100 | 100 | 100 | met |
-| csp_stability | at least 60 deg | 69.4 | 70.13 | 70.83 | met |
-| krummenacher_stability | at least 45 deg | 85.51 | 91.09 | 80.42 | met |
+| csp_stability | at least 60 deg | 69.39 | 70.19 | 70.81 | met |
+| krummenacher_stability | at least 45 deg | 85.52 | 91.05 | 80.54 | met |
 | pdh_stability | at least 45 deg | 66.65 | 64.46 | 76.32 | met |
-| startup | at most 200 us | 39.48 | 44.77 | 69.19 | met |
+| startup | at most 200 us | 89.53 | 113.2 | 72.78 | met |
 | pdh_idle_margin (own) | at least 2 LSB | 3.142 | 2.98 | 2.95 | met |
 | pdh_droop (own) | at most 1 LSB | 0.1023 | 0.7968 | 0.06489 | met |
 | pdh_sinkoff_spread (own) | at most 0.5 mV | 0.4582 | 0.3032 | 0.742 | open |
@@ -93,7 +93,13 @@ pending list.
 | comparator_kickback (own) | at most 0.2 LSB | 0.006116 | 0.00665 | 0.01188 | met |
 | bias_vref_k (own) | 0.42 to 0.46 V | 0.4399 | 0.4421 | 0.4392 | met |
 | recovery_rearm (own) | at most 0 | 0 | 0 | 0 | met |
+| range_settle (own) | at most 10 us | 2.87 | 4.13 | 2.03 | met |
 | channel_low_start (own) | at least 100 % | 100 | 100 | 100 | met |
+| channel_low_codes (own) | at most 3 LSB | 0.07 | 0.07 | 1.93 | met |
+| channel_low_baseline (own) | at most 2 LSB | 0.55 | 0.55 | 0.64 | met |
+| channel_to_high (own) | at least 100 % | 100 |  |  | met |
+| channel_to_high_codes (own) | at most 3 LSB | 0.93 |  |  | met |
+| channel_to_high_baseline (own) | at most 2 LSB | 1.07 |  |  | met |
 | channel_short_run (own) | at least 100 % | 100 |  |  | met |
 | comparator_offset (own) | at most 0.5 mV | 0.344 rms over 8 samples |  |  | met |
 | comparator_recovery (own) | at most 2 cycles | 3 | 4 | 3 | open |
@@ -108,14 +114,17 @@ about 350 e-, above the baseline, within about three times its rms
 noise, so noise alone starts conversions, each with a small code and its
 dead time, at a rate that is not estimated yet.
 
-The CI run of this revision took 38 min 41 s on 8 cores, against the 45 min
-that CI allows and the 30 min aim. The whole-channel runs took 20.4, 21.1
-and 25.6 min at typical, slow and fast (wall time of each ngspice run, one
-thread each, on the loaded machine) and started 12.3 min into the run. A
-CI run of the previous commit, with the same circuits and testbench
-figures, took 32 min 34 s, with the channel runs at 17.1, 18.1 and
-21.6 min, so the fast channel run lies within about 2 min of its 25 min
-budget depending on the load of the machine.
+The change from low to high gain (the channel_to_high rows) runs at
+typical in CI. The same testbench at slow and fast, as
+`make range-corners` runs it, gave 100 %, 0.07 LSB and 1.05 LSB at slow
+and 100 %, 1.93 LSB and 1.30 LSB at fast (schematic).
+
+The CI run of this revision took 30 min 23 s on 8 cores, against the 45 min
+that CI allows and the 30 min aim. The whole-channel runs took 12.7, 13.7
+and 16.2 min at typical, slow and fast (wall time of each ngspice run, one
+thread each) and started 7.8 to 8.1 min into the run. The two range change
+testbenches took 10.6 to 13.7 min each and the range testbench 2.3 min a
+corner.
 
 ## 3. Running
 
